@@ -1,0 +1,214 @@
+"""The jetway template: the library's own numbers, derived from the rule table and checked on import.
+
+A template that breaks a rule raises TemplateError naming the rule. Every number here is either a
+choice of the library (row height in tracks, rail width, the well edge, the keeper limit) or is
+derived from rules.py; docs/spec.md is generated from this module by jetway/specdoc.py.
+
+Coordinates are in um, with the cell's lower left corner at (0, 0): VSS rail centred on y = 0,
+VDD rail centred on y = ROW_H. Cells are placed in rows that alternate N and FS, so a cell meets
+its own mirror image across both rails, and every shape keeps half a spacing from each cell edge
+unless it is meant to merge with its neighbour (rails, NWell, pSD band).
+"""
+
+import dataclasses
+
+from . import rules as r
+
+
+class TemplateError(ValueError):
+    """A template value breaks a kit rule; the message starts with the rule's name."""
+
+
+def _need(ok, rule, text):
+    if not ok:
+        raise TemplateError(f"{rule}: {text}")
+
+
+def _ge(a, b):
+    """a >= b on the drawing grid (both in um)."""
+    return round(a / r.GRID) >= round(b / r.GRID)
+
+
+@dataclasses.dataclass(frozen=True)
+class Template:
+    tracks: int = 8                 # Metal1 tracks of the kit's 0.42 um pitch in one row
+    site_w: float = r.KIT_PITCH_X   # one site: the kit's Metal2 pitch
+    rail_w: float = 0.24            # Metal1 rail width, centred on the cell edge (half inside)
+    well_y: float = 1.445           # NWell and pSD band from here to the cell top
+    pin_w: float = r.M1_a           # Metal1 pin width on a track
+    keeper_wl_max: float = 0.5      # a device with W/L <= this is a keeper (weak)
+    tap_pitch: float = 36.0         # the most from one jw_tap to the next in a row, centre to centre
+    tap_sites: int = 2              # jw_tap width in sites
+
+    # Derived numbers -------------------------------------------------------------------------
+    @property
+    def row_h(self):
+        return r.snap(self.tracks * r.KIT_PITCH_Y)
+
+    @property
+    def track_y(self):
+        """Metal1 pin tracks inside the cell: y = 0.42 k, k = 1 .. tracks - 1."""
+        return [r.snap(k * r.KIT_PITCH_Y) for k in range(1, self.tracks)]
+
+    def m2_track_x(self, width):
+        """Metal2 tracks over a cell of this width: site centres."""
+        n = round(width / self.site_w)
+        return [r.snap((j + 0.5) * self.site_w) for j in range(n)]
+
+    @property
+    def rail_in(self):
+        """How far the rail reaches into the cell."""
+        return r.snap(self.rail_w / 2)
+
+    @property
+    def via1_pad(self):
+        """The Metal1 pad of the library's Via1: (x, y). Its end caps (V1.c1) lie along Metal1's
+        direction (x); the sides (V1.c) face the rails. The technology LEF defines no other Via1."""
+        return (r.snap(r.V1_a + 2 * r.V1_c1), r.snap(r.V1_a + 2 * r.V1_c))
+
+    @property
+    def via1_pad_turned(self):
+        """The same pad turned, end caps facing the rails: the shape that the template forbids."""
+        x, y = self.via1_pad
+        return (y, x)
+
+    @property
+    def poly_edge(self):
+        """Least distance from GatPoly to a cell edge: half of Gat.b, so mirrored or abutted cells keep Gat.b."""
+        return r.snap(r.Gat_b / 2)
+
+    @property
+    def activ_edge(self):
+        """Least distance from Activ to a side edge: half of Act.b."""
+        return r.snap(r.Act_b / 2)
+
+    @property
+    def metal_edge(self):
+        """Least distance from inner Metal1 to a side edge: half of M1.b."""
+        return r.snap(r.M1_b / 2)
+
+    @property
+    def n_bot(self):
+        """Lowest NMOS Activ edge: the gate's end cap (Gat.c) must keep poly_edge to the VSS edge."""
+        return r.snap(self.poly_edge + r.Gat_c)
+
+    @property
+    def p_top(self):
+        """Highest PMOS Activ edge: NWell (NW.c) and pSD (pSD.i) end at the cell top, and the end cap
+        (Gat.c) keeps poly_edge."""
+        return r.snap(self.row_h - max(r.NW_c, r.pSD_i, self.poly_edge + r.Gat_c))
+
+    @property
+    def n_top(self):
+        """Highest NMOS Activ edge: NW.d from the NWell edge, pSD.j from the pSD edge."""
+        return r.snap(self.well_y - max(r.NW_d, r.pSD_j))
+
+    @property
+    def p_bot(self):
+        """Lowest PMOS Activ edge: NW.c and pSD.i inside the band."""
+        return r.snap(self.well_y + max(r.NW_c, r.pSD_i))
+
+    @property
+    def wn_max(self):
+        """The widest NMOS finger the row takes."""
+        return r.snap(self.n_top - self.n_bot)
+
+    @property
+    def wp_max(self):
+        """The widest PMOS finger the row takes."""
+        return r.snap(self.p_top - self.p_bot)
+
+    @property
+    def gate_pitch(self):
+        """Contact column centre to gate centre: Cnt.f from the gate, half a contact and half a gate."""
+        return r.snap(r.Cnt_a / 2 + r.Cnt_f + r.Gat_a / 2)
+
+    @property
+    def cont_end(self):
+        """Activ beyond a contact column's centre: half a contact and Cnt.c."""
+        return r.snap(r.Cnt_a / 2 + r.Cnt_c)
+
+    @property
+    def cont_pitch(self):
+        return r.snap(r.Cnt_a + r.Cnt_b)
+
+    # jw_tap -----------------------------------------------------------------------------------
+    @property
+    def tap_w(self):
+        return r.snap(self.tap_sites * self.site_w)
+
+    @property
+    def sub_psd_in(self):
+        """The tap's substrate-tie pSD keeps half of pSD.b from every cell edge, so two taps that meet
+        (side by side or mirrored across VSS) keep pSD.b between their pSD."""
+        return r.snap(r.pSD_b / 2)
+
+    @property
+    def sub_tie(self):
+        """The substrate tie's Activ (x0, y0, x1, y1) in jw_tap: pSD.c1 inside its pSD, NW.f below the
+        NWell, and its pSD pSD.b below the neighbours' pSD band."""
+        e = r.snap(self.sub_psd_in + r.pSD_c1)
+        top = min(self.well_y - r.NW_f, self.well_y - r.pSD_b - r.pSD_c1)
+        return (e, e, r.snap(self.tap_w - e), r.snap(top))
+
+    @property
+    def well_tie(self):
+        """The NWell tie's Activ in jw_tap: NW.e inside the band on every side."""
+        return (r.NW_e, r.snap(self.well_y + r.NW_e), r.snap(self.tap_w - r.NW_e), r.snap(self.row_h - r.NW_e))
+
+    # The check ----------------------------------------------------------------------------------
+    def check(self):
+        """Raise TemplateError, naming the rule, if a template value breaks a kit rule."""
+        h = self.row_h
+        for name, v in dataclasses.asdict(self).items():
+            if isinstance(v, float) and name != "keeper_wl_max":
+                _need(r.on_grid(v), "grid", f"{name} = {v} is off the {r.GRID} um drawing grid")
+        _need(r.on_grid(self.rail_in), "grid", f"half the rail width ({self.rail_w / 2}) is off the drawing grid")
+        # Rails: one merged rail of two abutted rows is rail_w wide; keep it under M1.e's width step,
+        # so that the first track keeps plain M1.b spacing.
+        _need(_ge(self.rail_w, r.M1_a), "M1.a", f"rail width {self.rail_w} under {r.M1_a}")
+        _need(self.rail_w < r.M1_e_width - 1e-9, "M1.e",
+              f"rail width {self.rail_w} is not under {r.M1_e_width}, so M1.e's 0.22 um spacing would apply to track 1")
+        # The largest shape on track 1 (and, by symmetry, on the top track) is the Via1 pad.
+        _, pad_y = self.via1_pad
+        low = self.track_y[0] - pad_y / 2
+        _need(_ge(low - self.rail_in, r.M1_b), "M1.b",
+              f"a Via1 pad on track 1 reaches {low:.3f} um; the VSS rail ends at {self.rail_in}: under {r.M1_b}")
+        high = self.track_y[-1] + pad_y / 2
+        _need(_ge(h - self.rail_in - high, r.M1_b), "M1.b",
+              f"a Via1 pad on the top track reaches {high:.3f} um; the VDD rail starts at {h - self.rail_in:.3f}")
+        # Pads on neighbouring tracks, and pins on them.
+        _need(_ge(r.KIT_PITCH_Y - pad_y, r.M1_b), "M1.b", "Via1 pads on neighbouring tracks")
+        _need(_ge(self.pin_w, r.M1_a), "M1.a", f"pin width {self.pin_w} under {r.M1_a}")
+        _need(_ge(self.via1_pad[0], r.V1_a + 2 * r.V1_c1), "V1.c1", "Via1 pad end caps")
+        # Wells: the band must hold a PMOS finger and the PWell an NMOS finger of at least Act.a.
+        _need(_ge(h - self.well_y, r.NW_a), "NW.a", f"NWell band {h - self.well_y:.3f} um under {r.NW_a}")
+        _need(_ge(h - self.well_y, r.pSD_a), "pSD.a", f"pSD band {h - self.well_y:.3f} um under {r.pSD_a}")
+        _need(_ge(self.wn_max, r.Act_a), "Act.a",
+              f"NMOS room {self.wn_max:.3f} um (NW.d / pSD.j to the well edge at {self.well_y}) under {r.Act_a}")
+        _need(_ge(self.wp_max, r.Act_a), "Act.a",
+              f"PMOS room {self.wp_max:.3f} um (NW.c / pSD.i inside the band from {self.well_y}) under {r.Act_a}")
+        # Sites: the kit's Metal2 pitch, and room for one contacted gate in a cell of two sites.
+        _need(_ge(self.site_w, r.Mn_a + r.Mn_b), "M2.b", f"site width {self.site_w} is under one Metal2 pitch")
+        # jw_tap
+        x0, y0, x1, y1 = self.sub_tie
+        _need(_ge(x1 - x0, r.Cnt_a + 2 * r.Cnt_c), "Cnt.c", f"substrate tie {x1 - x0:.3f} um wide holds no contact")
+        _need(_ge(y1 - y0, r.Cnt_a + 2 * r.Cnt_c), "NW.f", f"substrate tie {y1 - y0:.3f} um tall holds no contact")
+        x0, y0, x1, y1 = self.well_tie
+        _need(_ge(x1 - x0, r.Cnt_a + 2 * r.Cnt_c), "NW.e", f"NWell tie {x1 - x0:.3f} um wide holds no contact")
+        _need(_ge(y1 - y0, r.Cnt_a + 2 * r.Cnt_c), "NW.e", f"NWell tie {y1 - y0:.3f} um tall holds no contact")
+        # Taps: LU.a and LU.b allow 20 um from a tie; a cell between two taps lies at most half the
+        # pitch from the nearer one, plus the tap's own half width.
+        _need(self.tap_pitch / 2 <= r.LU_a + 1e-9 and self.tap_pitch / 2 <= r.LU_b + 1e-9, "LU.a",
+              f"tap pitch {self.tap_pitch} um leaves a cell more than {r.LU_a} um from a tie")
+        _need(0 < self.keeper_wl_max < 1, "keeper", "the keeper W/L limit must lie between 0 and 1")
+        return self
+
+
+def is_keeper(w, l, limit=None):
+    """The one comparison that tells a keeper from logic: W/L <= the template's limit."""
+    limit = T.keeper_wl_max if limit is None else limit
+    return w / l <= limit + 1e-12
+
+
+T = Template().check()
