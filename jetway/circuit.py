@@ -1,9 +1,4 @@
-"""Circuits: devices, sizes and nets of a cell, and the CDL and Verilog written from them.
-
-A cell family's circuit.py holds a dict CELLS of Circuit. The CDL view is written from it, and the
-family's layout script reads the same device list, so the two cannot drift silently. The schematic
-is never derived from the layout.
-"""
+"""Cell circuits and their CDL and Verilog."""
 
 import dataclasses
 
@@ -39,6 +34,7 @@ class Circuit:
     function: dict = dataclasses.field(default_factory=dict)   # output: Verilog expression
     sites: int = 1
     what: str = ""
+    lef_class: str = "CORE"   # CORE, CORE WELLTAP (jw_tap) or CORE SPACER (fill)
 
     @property
     def ports(self):

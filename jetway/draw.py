@@ -1,8 +1,4 @@
-"""klayout.db drawing primitives in the kit's layer names.
-
-Every size comes from rules.py or template.py. Coordinates are um; the layout stores integer
-database units of rules.DBU.
-"""
+"""Drawing primitives in the kit's layer names."""
 
 import math
 
@@ -36,6 +32,14 @@ class Cell:
                 raise ValueError(f"{self.name}: {layer} edge {v} is off the drawing grid")
         self.top.shapes(self.layers[layer]).insert(db.Box(dbu(x0), dbu(y0), dbu(x1), dbu(y1)))
 
+    def box_with_hole(self, layer, outer, hole):
+        """The outer box less the hole box, as polygons."""
+        for v in (*outer, *hole):
+            if not r.on_grid(v):
+                raise ValueError(f"{self.name}: {layer} edge {v} is off the drawing grid")
+        shape = db.Region(db.Box(*map(dbu, outer))) - db.Region(db.Box(*map(dbu, hole)))
+        self.top.shapes(self.layers[layer]).insert(shape)
+
     def text(self, layer, x, y, name):
         self.top.shapes(self.layers[layer]).insert(db.Text(name, db.Trans(dbu(x), dbu(y))))
 
@@ -50,7 +54,7 @@ class Cell:
         self.pin_box("VDD", "Metal1", 0, h - e, w, h + e)
         if wells:
             self.box("NWell", 0, T.well_y, w, h)
-            self.box("pSD", 0, T.well_y, w, h)
+            self.box("pSD", -T.psd_over, T.well_y, r.snap(w + T.psd_over), h)
         self.box("prBoundary", 0, 0, w, h)
 
     def pin_box(self, net, metal, x0, y0, x1, y1, label_at=None):

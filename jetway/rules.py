@@ -1,12 +1,4 @@
-"""The rule table: every kit value that the generators use, and nothing else.
-
-Each design rule carries its name from "SG13G2 Layout Rules", Rev. 0.4 (2024-12-19), the kit's
-layout rules document, with the section it stands in. Layers are those of the same document's
-section 2 (Layer Table). No other module of jetway holds a kit number; template.py derives the
-library's own numbers from these, and a test fails on a length literal anywhere else.
-
-All lengths are in um and lie on the drawing grid.
-"""
+"""Rule table of the kit."""
 
 KIT = "ihp-sg13g2"
 DOCUMENT = "SG13G2 Layout Rules, Rev. 0.4"
@@ -104,6 +96,7 @@ Mn_c1 = _rule("Mn.c1", "5.17", 0.05, "Min. Metal(n) endcap enclosure of Via(n-1)
 Mn_d = _rule("Mn.d", "5.17", 0.144, "Min. Metal(n) area (um2)")
 Mn_e = _rule("Mn.e", "5.17", 0.24, "Min. Metal(n) space where one line is wider than 0.39 um over a run of more than 1.0 um")
 Mn_e_width = _rule("Mn.e.width", "5.17", 0.39, "the width above which Mn.e applies")
+Mn_e_run = _rule("Mn.e.run", "5.17", 1.00, "the parallel run above which Mn.e applies")
 # 5.19 Via1 and 5.20 Via(n=2-4)
 V1_a = _rule("V1.a", "5.19", 0.19, "Min. and max. Via1 width")
 V1_b = _rule("V1.b", "5.19", 0.22, "Min. Via1 space")
@@ -111,6 +104,7 @@ V1_c = _rule("V1.c", "5.19", 0.01, "Min. Metal1 enclosure of Via1")
 V1_c1 = _rule("V1.c1", "5.19", 0.05, "Min. Metal1 endcap enclosure of Via1")
 Vn_a = _rule("Vn.a", "5.20", 0.19, "Min. and max. Via(n) width")
 Vn_b = _rule("Vn.b", "5.20", 0.22, "Min. Via(n) space")
+Vn_b1 = _rule("Vn.b1", "5.20", 0.29, "Min. Via(n) space in an array of more than 3 rows and more than 3 columns")
 Vn_c = _rule("Vn.c", "5.20", 0.005, "Min. Metal(n) enclosure of Via(n)")
 Vn_c1 = _rule("Vn.c1", "5.20", 0.05, "Min. Metal(n) endcap enclosure of Via(n)")
 # 7.2.2 Additional Rules for Substrate and NWell Ties (latch-up)
@@ -121,8 +115,8 @@ LU_b = _rule("LU.b", "7.2.2", 20.0, "Max. space from any portion of N+Activ insi
 # as the kit's technology LEF (sg13g2_tech.lef of sg13g2_stdcell) gives them for Metal1 to Metal5.
 # The technology LEF that jetway writes takes its electrical numbers from here.
 METAL_RPERSQ = {"Metal1": 0.135, "Metal2": 0.103, "Metal3": 0.103, "Metal4": 0.103, "Metal5": 0.103}
-METAL_CPERSQDIST = {"Metal1": 3.49e-05, "Metal2": 1.81e-05, "Metal3": 1.20e-05, "Metal4": 1.20e-05, "Metal5": 1.20e-05}
-METAL_EDGECAP = {"Metal1": 3.16e-05, "Metal2": 4.47e-05, "Metal3": 4.48e-05, "Metal4": 4.48e-05, "Metal5": 4.48e-05}
+METAL_CPERSQDIST = {"Metal1": 3.49e-05, "Metal2": 1.81e-05, "Metal3": 1.20e-05, "Metal4": 8.94e-06, "Metal5": 7.13e-06}
+METAL_EDGECAP = {"Metal1": 3.16e-05, "Metal2": 4.47e-05, "Metal3": 4.48e-05, "Metal4": 4.50e-05, "Metal5": 4.37e-05}
 METAL_THICKNESS = {"Metal1": 0.40, "Metal2": 0.45, "Metal3": 0.45, "Metal4": 0.45, "Metal5": 0.45}
 METAL_HEIGHT = {"Metal1": 0.93, "Metal2": 1.88, "Metal3": 2.88, "Metal4": 3.88, "Metal5": 4.88}
 CUT_RESISTANCE = {"Cont": 22.0, "Via1": 20.0, "Via2": 20.0, "Via3": 20.0, "Via4": 20.0}
@@ -144,6 +138,8 @@ CORNERS = {"tt": {"process": "mos_tt", "vdd": 1.20, "temp": 25},
 # The kit's nearest cells, for comparison only (read from the kit's LEF, never copied).
 KIT_INV_1 = "sg13g2_inv_1"
 KIT_INV_1_AREA = 5.4432  # um2: SIZE 1.44 BY 3.78 in sg13g2_stdcell.lef
+KIT_INV_1_WN = 0.74      # um: MN0 of sg13g2_inv_1 in sg13g2_stdcell.cdl
+KIT_INV_1_WP = 1.12      # um: MP0 of sg13g2_inv_1 in sg13g2_stdcell.cdl
 KIT_ROW = 3.78           # um: SITE CoreSite height in sg13g2_stdcell.lef
 
 

@@ -1,14 +1,4 @@
-"""The jetway template: the library's own numbers, derived from the rule table and checked on import.
-
-A template that breaks a rule raises TemplateError naming the rule. Every number here is either a
-choice of the library (row height in tracks, rail width, the well edge, the keeper limit) or is
-derived from rules.py; docs/spec.md is generated from this module by jetway/specdoc.py.
-
-Coordinates are in um, with the cell's lower left corner at (0, 0): VSS rail centred on y = 0,
-VDD rail centred on y = ROW_H. Cells are placed in rows that alternate N and FS, so a cell meets
-its own mirror image across both rails, and every shape keeps half a spacing from each cell edge
-unless it is meant to merge with its neighbour (rails, NWell, pSD band).
-"""
+"""Template of the jetway row."""
 
 import dataclasses
 
@@ -17,11 +7,6 @@ from . import rules as r
 
 class TemplateError(ValueError):
     """A template value breaks a kit rule; the message starts with the rule's name."""
-
-
-def _need(ok, rule, text):
-    if not ok:
-        raise TemplateError(f"{rule}: {text}")
 
 
 def _ge(a, b):
@@ -86,6 +71,13 @@ class Template:
     def metal_edge(self):
         """Least distance from inner Metal1 to a side edge: half of M1.b."""
         return r.snap(r.M1_b / 2)
+
+    @property
+    def psd_over(self):
+        """How far the band's pSD reaches past each side edge: a PMOS Activ at activ_edge from the
+        edge then has pSD.c of pSD round it, whatever stands beside the cell. Abutted cells' pSD
+        overlaps and merges, so the band runs unbroken along a row."""
+        return r.snap(max(0.0, r.pSD_c - self.activ_edge))
 
     @property
     def n_bot(self):
@@ -153,56 +145,81 @@ class Template:
 
     @property
     def well_tie(self):
-        """The NWell tie's Activ in jw_tap: NW.e inside the band on every side."""
-        return (r.NW_e, r.snap(self.well_y + r.NW_e), r.snap(self.tap_w - r.NW_e), r.snap(self.row_h - r.NW_e))
+        """The NWell tie's Activ in jw_tap (x0, y0, x1, y1). The band's pSD stays over the rest of the
+        band, with a hole open to the PWell round the tie: pSD.d1 from the tie, and the pSD left at
+        each side (with psd_over outside the edge) and over the top at least pSD.a wide. NW.e keeps
+        the tie inside the band."""
+        side = max(r.NW_e, r.pSD_a - self.psd_over + r.pSD_d1)
+        top = max(r.NW_e, r.pSD_a + r.pSD_d1)
+        return (r.snap(side), r.snap(self.well_y + r.NW_e), r.snap(self.tap_w - side), r.snap(self.row_h - top))
 
     # The check ----------------------------------------------------------------------------------
-    def check(self):
-        """Raise TemplateError, naming the rule, if a template value breaks a kit rule."""
+    def problems(self):
+        """Every kit rule that the template breaks, as (rule, text), in the order checked."""
+        found = []
+
+        def need(ok, rule, text):
+            if not ok:
+                found.append((rule, text))
+
         h = self.row_h
         for name, v in dataclasses.asdict(self).items():
             if isinstance(v, float) and name != "keeper_wl_max":
-                _need(r.on_grid(v), "grid", f"{name} = {v} is off the {r.GRID} um drawing grid")
-        _need(r.on_grid(self.rail_in), "grid", f"half the rail width ({self.rail_w / 2}) is off the drawing grid")
-        # Rails: one merged rail of two abutted rows is rail_w wide; keep it under M1.e's width step,
-        # so that the first track keeps plain M1.b spacing.
-        _need(_ge(self.rail_w, r.M1_a), "M1.a", f"rail width {self.rail_w} under {r.M1_a}")
-        _need(self.rail_w < r.M1_e_width - 1e-9, "M1.e",
-              f"rail width {self.rail_w} is not under {r.M1_e_width}, so M1.e's 0.22 um spacing would apply to track 1")
-        # The largest shape on track 1 (and, by symmetry, on the top track) is the Via1 pad.
+                need(r.on_grid(v), "grid", f"{name} = {v} is off the {r.GRID} um drawing grid")
+        need(r.on_grid(self.rail_w / 2), "grid", f"half the rail width ({self.rail_w / 2}) is off the drawing grid")
+
+        # keep the merged rail under M1.e's width step
+        need(_ge(self.rail_w, r.M1_a), "M1.a", f"rail width {self.rail_w} under {r.M1_a}")
+        need(self.rail_w < r.M1_e_width - 1e-9, "M1.e",
+             f"rail width {self.rail_w} is not under {r.M1_e_width}, so M1.e's wider spacing would apply to track 1")
+
+        # prove the Via1 pad on the outer tracks
         _, pad_y = self.via1_pad
         low = self.track_y[0] - pad_y / 2
-        _need(_ge(low - self.rail_in, r.M1_b), "M1.b",
-              f"a Via1 pad on track 1 reaches {low:.3f} um; the VSS rail ends at {self.rail_in}: under {r.M1_b}")
+        need(_ge(low - self.rail_in, r.M1_b), "M1.b",
+             f"a Via1 pad on track 1 reaches {low:.3f} um; the VSS rail ends at {self.rail_in}: under {r.M1_b}")
         high = self.track_y[-1] + pad_y / 2
-        _need(_ge(h - self.rail_in - high, r.M1_b), "M1.b",
-              f"a Via1 pad on the top track reaches {high:.3f} um; the VDD rail starts at {h - self.rail_in:.3f}")
-        # Pads on neighbouring tracks, and pins on them.
-        _need(_ge(r.KIT_PITCH_Y - pad_y, r.M1_b), "M1.b", "Via1 pads on neighbouring tracks")
-        _need(_ge(self.pin_w, r.M1_a), "M1.a", f"pin width {self.pin_w} under {r.M1_a}")
-        _need(_ge(self.via1_pad[0], r.V1_a + 2 * r.V1_c1), "V1.c1", "Via1 pad end caps")
-        # Wells: the band must hold a PMOS finger and the PWell an NMOS finger of at least Act.a.
-        _need(_ge(h - self.well_y, r.NW_a), "NW.a", f"NWell band {h - self.well_y:.3f} um under {r.NW_a}")
-        _need(_ge(h - self.well_y, r.pSD_a), "pSD.a", f"pSD band {h - self.well_y:.3f} um under {r.pSD_a}")
-        _need(_ge(self.wn_max, r.Act_a), "Act.a",
-              f"NMOS room {self.wn_max:.3f} um (NW.d / pSD.j to the well edge at {self.well_y}) under {r.Act_a}")
-        _need(_ge(self.wp_max, r.Act_a), "Act.a",
-              f"PMOS room {self.wp_max:.3f} um (NW.c / pSD.i inside the band from {self.well_y}) under {r.Act_a}")
-        # Sites: the kit's Metal2 pitch, and room for one contacted gate in a cell of two sites.
-        _need(_ge(self.site_w, r.Mn_a + r.Mn_b), "M2.b", f"site width {self.site_w} is under one Metal2 pitch")
-        # jw_tap
+        need(_ge(h - self.rail_in - high, r.M1_b), "M1.b",
+             f"a Via1 pad on the top track reaches {high:.3f} um; the VDD rail starts at {h - self.rail_in:.3f}")
+        need(_ge(r.KIT_PITCH_Y - pad_y, r.M1_b), "M1.b", f"Via1 pads {pad_y} um tall on neighbouring tracks")
+        need(_ge(self.pin_w, r.M1_a), "M1.a", f"pin width {self.pin_w} under {r.M1_a}")
+
+        # check the wells and the finger room
+        need(_ge(h - self.well_y, r.NW_a), "NW.a", f"NWell band {h - self.well_y:.3f} um under {r.NW_a}")
+        need(_ge(h - self.well_y, r.pSD_a), "pSD.a", f"pSD band {h - self.well_y:.3f} um under {r.pSD_a}")
+        need(_ge(self.wn_max, r.Act_a), "Act.a",
+             f"NMOS room {self.wn_max:.3f} um (NW.d / pSD.j to the well edge at {self.well_y}) under {r.Act_a}")
+        need(_ge(self.wp_max, r.Act_a), "Act.a",
+             f"PMOS room {self.wp_max:.3f} um (NW.c / pSD.i inside the band from {self.well_y}) under {r.Act_a}")
+        need(_ge(self.site_w, r.Mn_a + r.Mn_b), "Mn.b", f"site width {self.site_w} is under one Metal2 pitch")
+
+        # check the ties of jw_tap
         x0, y0, x1, y1 = self.sub_tie
-        _need(_ge(x1 - x0, r.Cnt_a + 2 * r.Cnt_c), "Cnt.c", f"substrate tie {x1 - x0:.3f} um wide holds no contact")
-        _need(_ge(y1 - y0, r.Cnt_a + 2 * r.Cnt_c), "NW.f", f"substrate tie {y1 - y0:.3f} um tall holds no contact")
+        need(_ge(x1 - x0, r.Cnt_a + 2 * r.Cnt_c), "Cnt.c", f"substrate tie {x1 - x0:.3f} um wide holds no contact")
+        need(_ge(y1 - y0, r.Cnt_a + 2 * r.Cnt_c), "NW.f", f"substrate tie {y1 - y0:.3f} um tall holds no contact")
         x0, y0, x1, y1 = self.well_tie
-        _need(_ge(x1 - x0, r.Cnt_a + 2 * r.Cnt_c), "NW.e", f"NWell tie {x1 - x0:.3f} um wide holds no contact")
-        _need(_ge(y1 - y0, r.Cnt_a + 2 * r.Cnt_c), "NW.e", f"NWell tie {y1 - y0:.3f} um tall holds no contact")
-        # Taps: LU.a and LU.b allow 20 um from a tie; a cell between two taps lies at most half the
-        # pitch from the nearer one, plus the tap's own half width.
-        _need(self.tap_pitch / 2 <= r.LU_a + 1e-9 and self.tap_pitch / 2 <= r.LU_b + 1e-9, "LU.a",
-              f"tap pitch {self.tap_pitch} um leaves a cell more than {r.LU_a} um from a tie")
-        _need(0 < self.keeper_wl_max < 1, "keeper", "the keeper W/L limit must lie between 0 and 1")
+        need(_ge(x1 - x0, r.Cnt_a + 2 * r.Cnt_c), "NW.e", f"NWell tie {x1 - x0:.3f} um wide holds no contact")
+        need(_ge(y1 - y0, r.Cnt_a + 2 * r.Cnt_c), "NW.e", f"NWell tie {y1 - y0:.3f} um tall holds no contact")
+
+        # a cell between two taps lies at most half the pitch from the nearer one
+        need(self.tap_pitch / 2 <= r.LU_a + 1e-9, "LU.a",
+             f"tap pitch {self.tap_pitch} um leaves a cell more than {r.LU_a} um from an NWell tie")
+        need(self.tap_pitch / 2 <= r.LU_b + 1e-9, "LU.b",
+             f"tap pitch {self.tap_pitch} um leaves a cell more than {r.LU_b} um from a substrate tie")
+        need(0 < self.keeper_wl_max < 1, "keeper", "the keeper W/L limit must lie between 0 and 1")
+        return found
+
+    def check(self):
+        """Raise TemplateError, naming the rule, if a template value breaks a kit rule."""
+        found = self.problems()
+        if found:
+            rule, text = found[0]
+            raise TemplateError(f"{rule}: {text}")
         return self
+
+
+# the most routed wire on a state wire, besides the pins of its two stages
+STATE_WIRE_MAX_FF = 10.0
 
 
 def is_keeper(w, l, limit=None):

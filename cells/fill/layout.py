@@ -1,4 +1,4 @@
-"""Layout script of jw_fill_1, jw_fill_2 and jw_fill_4 (klayout.db): the template's frame alone."""
+"""Layout of the fill cells."""
 
 from jetway.draw import Cell
 from jetway.template import T

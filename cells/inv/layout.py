@@ -1,10 +1,4 @@
-"""Layout script of jw_inv_1 (klayout.db). Reads the device list of circuit.py.
-
-Columns, left to right, on three sites: the input A (a GatPoly contact under a Metal1 strip on the
-first Metal2 track), the source contacts, the gate, the drain contacts under the Y strip on the
-third Metal2 track. The NMOS hangs from the lowest Activ edge of the template and the PMOS from the
-highest, so the gap between them holds the GatPoly stripe that reaches the A contact.
-"""
+"""Layout of jw_inv_1."""
 
 from jetway import rules as r
 from jetway.draw import Cell

@@ -1,10 +1,4 @@
-"""Layout script of jw_tap (klayout.db).
-
-The substrate tie (P+ Activ under its own pSD) stands in the PWell below the band; its pSD keeps
-half of pSD.b from every edge, so two taps that meet in any flip keep pSD.b. The NWell tie (N+
-Activ, no pSD) stands in the band, NW.e inside it. Neither tie carries pSD of the band, so the
-band's pSD of the cells beside it ends at this cell's edges.
-"""
+"""Layout of jw_tap."""
 
 from jetway import rules as r
 from jetway.draw import Cell
@@ -28,6 +22,8 @@ def build(name="jw_tap"):
     cell.box("Metal1", m[0], 0, m[2], m[3])
     x0, y0, x1, y1 = T.well_tie
     cell.box("Activ", x0, y0, x1, y1)
+    cell.box_with_hole("pSD", (-T.psd_over, T.well_y, r.snap(w + T.psd_over), T.row_h),
+                       (r.snap(x0 - r.pSD_d1), T.well_y, r.snap(x1 + r.pSD_d1), r.snap(y1 + r.pSD_d1)))
     m = cell.contacts(xc, r.snap(y0 + r.Cnt_c), r.snap(y1 - r.Cnt_c))
     cell.box("Metal1", m[0], m[1], m[2], T.row_h)
     return cell

@@ -1,0 +1,41 @@
+# Build of the jetway views
+
+PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+export PYTHONHASHSEED = 0
+CELLS := $(shell $(PYTHON) -m jetway.build cells)
+
+.PHONY: all gds cdl lef verilog tech spec views test signoff clean
+all: gds cdl lef verilog tech spec
+
+gds: $(addprefix gds-,$(CELLS))
+cdl: $(addprefix cdl-,$(CELLS))
+lef: $(addprefix lef-,$(CELLS))
+verilog: $(addprefix v-,$(CELLS))
+
+gds-%:
+	$(PYTHON) -m jetway.build gds $*
+cdl-%:
+	$(PYTHON) -m jetway.build cdl $*
+lef-%: gds-%
+	$(PYTHON) -m jetway.build lef $*
+v-%:
+	$(PYTHON) -m jetway.build v $*
+
+tech:
+	$(PYTHON) -m jetway.techlef build/tech/jw_tech.lef
+
+spec:
+	mkdir -p build/doc
+	$(PYTHON) -m jetway.specdoc build/doc/spec.md
+
+views: all
+	$(PYTHON) -m jetway.views
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/jetway.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,122 @@
+Design review findings
+======================
+
+This table lists each finding of "jetway-stage: design review of the plan" and of the second review
+of the plan's state-wire cases. For each one you find the part it touches and the test or run that
+shows it mended. A finding whose part is not built yet says so, with the plan step that builds it,
+and stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 22 40
+
+   * - finding
+     - case
+     - part
+     - shown mended by
+   * - B1
+     - a fault rebuilds the whole library
+     - Makefile, [[fault]] builds
+     - The Makefile has one target a view a cell (gds-CELL, cdl-CELL, lef-CELL, v-CELL). No fault is
+       written yet: they come with the 6/4 stage (plan step 3) and the 9/1 stages (plan step 7).
+   * - B2
+     - characterisation eats CI
+     - jetway/char
+     - Not built yet (plan step 4).
+   * - B3
+     - two configurations judge the central cells twice
+     - signoff/jetway.toml
+     - There is one configuration, signoff/jetway.toml, and it lists every cell drawn.
+   * - B4
+     - a block listed as a cell
+     - signoff/jetway.toml
+     - Not built yet. The block comes as [routed], never as a [[cell]] (plan step 2).
+   * - B5
+     - the short row costs area
+     - doc/template.md
+     - jw_inv_1's area stands beside sg13g2_inv_1's in the template study. The other cells' datasheets
+       are not built yet (plan step 10).
+   * - L1
+     - the block's row starts have no tap
+     - flow/block.tcl
+     - Not built yet (plan step 2).
+   * - L2
+     - a Via1 on track 1 or 7 breaks M1.b
+     - jetway/template.py, jetway/techlef.py
+     - The template check proves the Via1 pad on track 1 and on the top track against the 0.24 um
+       rails. tests/test_template.py holds the rail at its limit and one step past it, and the turned
+       pad that the technology LEF leaves out.
+   * - L3
+     - the drain-pair fault is not sure to stall the ring
+     - benches/ring91_empty1.sp, [[fault]]
+     - Not built yet (plan step 7).
+   * - L4
+     - the twoFIFOs bus is driven from both sides
+     - demo/twofifo.py
+     - Not built yet (plan step 9).
+   * - L5
+     - the keeper test flips at its own limit
+     - jetway/template.py, jetway/loops.py
+     - jetway.template.is_keeper is the one comparison, W/L <= limit. tests/test_template.py holds W/L
+       exactly 0.5 as a keeper and one step past as logic. The loop check that uses it is not built
+       yet (plan step 3).
+   * - O1
+     - the GasP Liberty model cannot pass logic or arcs
+     - cells/gasp64, jetway/char
+     - Not built yet (plan steps 3 and 4).
+   * - O2
+     - a block listed as a cell fails logic
+     - signoff/jetway.toml
+     - As B4. Not built yet (plan step 2).
+   * - O3
+     - a Via1 on track 1 or 7 breaks M1.b
+     - jetway/template.py
+     - As L2. The rails are 0.24 um wide, as this finding suggests.
+   * - O4
+     - the drain-pair fault voids the ring91 bench
+     - benches, may_fail
+     - Not built yet (plan step 7).
+   * - O5
+     - the twoFIFOs does not use every row cell
+     - demo/twofifo.py
+     - Not built yet (plan step 9).
+   * - C1
+     - Unequal state-wire loads lose or duplicate a word. A stage whose fill device P cannot move a
+       long succ wire past half supply within the fire pulse loses the word to its keeper, and with
+       the loads swapped it sends the word twice.
+     - cells/gasp64, ring benches, swcap
+     - The template specification states the largest routed load, 10 fF, on a state wire. The locked
+       rows ring_full1_loaded_* and ring_empty1_loaded_* run the rings with that load on one wire,
+       and block_state_wire_load holds the routed block to it. Not built yet (plan steps 3 and 6).
+   * - C2
+     - The end wires of a FIFO have only one keeper, so a pausing sink or source lets leakage move
+       the wire and a word is lost or added.
+     - twofifo bench, datasheets
+     - The plan requires the source and the sink to keep their end wires, and every stage datasheet to
+       say so. The locked rows twofifo_a_words and twofifo_b_words count words lost or added after a
+       pause of at least 1 us at each end. Not built yet (plan steps 9 and 10).
+   * - C3
+     - Master clear empties pred in both 9/1 forms, so ring91_empty1 starts with two bubbles and a
+       bubble lost at start-up goes unseen.
+     - ring91_empty1 bench
+     - The bench ties both 9/1 mc pins LO, holds their pred wires FULL until just before mc falls, and
+       takes a jw_gasp64_e as the one empty stage. Not built yet (plan step 7).
+   * - R1
+     - swcap cannot run as a command bench on the block
+     - swcap
+     - swcap names the stage cells, reads their extracted pin capacitance and says no_corners. Not
+       built yet (plan step 6).
+   * - R2
+     - jw_gasp91_lh fires through the clear if the empty 6/4 stage follows it
+     - ring91 deck generator
+     - The generator refuses that placement, and row ring91_empty1_clear_quiet holds the 9/1 fire
+       pulses during clear to 0. Not built yet (plan step 7).
+   * - R3
+     - the 9/1 wires are never simulated under the 10 fF they may carry
+     - cells/gasp91, ring91 benches
+     - The locked rows ring91_full1_loaded_runs and ring91_empty1_loaded_runs load each of the three
+       wires that touch the 9/1 pair in turn. Not built yet (plan step 7).
+   * - R4
+     - a lap time taken from one interval misses a twin token
+     - ring benches
+     - The lap time is the mean over the second half of the run. Not built yet (plan step 6).

@@ -1,0 +1,53 @@
+"""Build one view of one cell."""
+
+import importlib
+import pathlib
+import sys
+
+from . import abstract, circuit
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+FAMILIES = ["inv", "tap", "fill"]
+OUT = {"gds": "build/gds/{cell}.gds", "cdl": "build/cdl/{cell}.cdl", "lef": "build/lef/{cell}.lef",
+       "v": "build/verilog/{cell}.v"}
+
+
+def family_of(cell):
+    for family in FAMILIES:
+        if cell in importlib.import_module(f"cells.{family}.circuit").CELLS:
+            return family
+    raise KeyError(f"no family holds the cell {cell}")
+
+
+def cells():
+    """Every cell of the library, family by family."""
+    return [name for family in FAMILIES for name in importlib.import_module(f"cells.{family}.circuit").CELLS]
+
+
+def build(view, cell):
+    family = family_of(cell)
+    c = importlib.import_module(f"cells.{family}.circuit").CELLS[cell]
+    out = ROOT / OUT[view].format(cell=cell)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    generator = f"cells/{family}/circuit.py via jetway/build.py"
+    if view == "gds":
+        importlib.import_module(f"cells.{family}.layout").build(cell).write(out)
+    elif view == "cdl":
+        out.write_text(circuit.cdl(c, generator))
+    elif view == "v":
+        out.write_text(circuit.verilog(c, generator))
+    elif view == "lef":
+        gds = ROOT / OUT["gds"].format(cell=cell)
+        if not gds.exists():
+            raise FileNotFoundError(f"{gds} is not built")
+        out.write_text(abstract.lef(gds, c, f"jetway/abstract.py via jetway/build.py"))
+    return out
+
+
+if __name__ == "__main__":
+    if len(sys.argv) == 2 and sys.argv[1] == "cells":
+        print(" ".join(cells()))
+    elif len(sys.argv) == 3 and sys.argv[1] in OUT:
+        build(sys.argv[1], sys.argv[2])
+    else:
+        sys.exit(f"usage: python -m jetway.build {{{'|'.join(OUT)}}} CELL, or: python -m jetway.build cells")

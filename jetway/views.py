@@ -1,0 +1,19 @@
+"""Copy of built views over committed ones."""
+
+import shutil
+
+from .build import OUT, ROOT, cells, family_of
+
+
+def main():
+    for cell in cells():
+        family = family_of(cell)
+        for view, ext in (("cdl", "cdl"), ("lef", "lef"), ("v", "v")):
+            shutil.copyfile(ROOT / OUT[view].format(cell=cell), ROOT / "cells" / family / f"{cell}.{ext}")
+    (ROOT / "lef").mkdir(exist_ok=True)
+    shutil.copyfile(ROOT / "build/tech/jw_tech.lef", ROOT / "lef/jw_tech.lef")
+    shutil.copyfile(ROOT / "build/doc/spec.md", ROOT / "doc/spec.md")
+
+
+if __name__ == "__main__":
+    main()
