@@ -57,6 +57,12 @@ never committed.
 
 ## Times
 
-| stage | time | run |
-|---|---|---|
-| (not measured yet) | | |
+These are the stage times that `.ci/run` printed on a clean clone of commit 3af01b3, on an
+8-core machine with an empty HOME.
+
+| stage | time |
+|---|---|
+| setup | 10 s |
+| tests | 5 s |
+| build | 1 s |
+| signoff | 16 s |
