@@ -4,8 +4,8 @@ PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 export PYTHONHASHSEED = 0
 CELLS := $(shell $(PYTHON) -m jetway.build cells)
 
-.PHONY: all gds cdl lef verilog tech spec views test signoff clean
-all: gds cdl lef verilog tech spec
+.PHONY: all gds cdl lef verilog tech spec block views test signoff clean
+all: gds cdl lef verilog tech spec block
 
 gds: $(addprefix gds-,$(CELLS))
 cdl: $(addprefix cdl-,$(CELLS))
@@ -27,6 +27,13 @@ tech:
 spec:
 	mkdir -p build/doc
 	$(PYTHON) -m jetway.specdoc build/doc/spec.md
+
+# place and route jw_demo
+block: gds lef tech
+	$(PYTHON) -m demo.chains build/demo
+	mkdir -p build/block
+	openroad -exit -no_init -no_splash -log build/block/jw_demo.log flow/block.tcl
+	$(PYTHON) -m flow.def2gds build/block/jw_demo.def build/block/jw_demo.gds
 
 views: all
 	$(PYTHON) -m jetway.views

@@ -30,7 +30,8 @@ and stands in signoff/pending.
    * - B4
      - a block listed as a cell
      - signoff/jetway.toml
-     - Not built yet. The block comes as [routed], never as a [[cell]] (plan step 2).
+     - jw_demo is the configuration's [routed] block and no [[cell]]. `signoff run` passes routed on
+       it.
    * - B5
      - the short row costs area
      - doc/template.md
@@ -39,7 +40,9 @@ and stands in signoff/pending.
    * - L1
      - the block's row starts have no tap
      - flow/block.tcl
-     - Not built yet (plan step 2).
+     - The flow calls tapcell with half the 36 um spacing and jw_tap as end cap. It stops when a row
+       lacks a tap at an end or two taps lie more than 36 um apart. The routed block passes the kit's
+       DRC, latch-up rules included, in `signoff run`.
    * - L2
      - a Via1 on track 1 or 7 breaks M1.b
      - jetway/template.py, jetway/techlef.py
@@ -67,7 +70,7 @@ and stands in signoff/pending.
    * - O2
      - a block listed as a cell fails logic
      - signoff/jetway.toml
-     - As B4. Not built yet (plan step 2).
+     - As B4. The block is never listed as a cell.
    * - O3
      - a Via1 on track 1 or 7 breaks M1.b
      - jetway/template.py

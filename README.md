@@ -47,10 +47,13 @@ with the lock.
 | jetway/specdoc.py | doc/spec.md |
 | jetway/literals.py | the scan that keeps length literals inside the rule table and the template |
 | cells/FAMILY/ | circuit.py, layout.py and the committed views (CDL, LEF, Verilog) of each cell |
+| demo/chains.py | jw_demo, the demonstrator block: its Verilog, CDL and floorplan numbers |
+| flow/block.tcl | the OpenROAD flow of jw_demo: floorplan, taps, power grid, placement, routing, fill |
+| flow/def2gds.py | the block's GDS, from its DEF and the cells' GDS |
 | benches/ | ngspice decks that `signoff` runs on the extracted netlists |
 | signoff/ | the configuration, the locked limits and the pending list |
 
-`make` builds every view into build/. `make gds-CELL`, `cdl-CELL`, `lef-CELL` and `v-CELL` remake one
+`make` builds every view into build/, and the block jw_demo into build/block/. `make gds-CELL`, `cdl-CELL`, `lef-CELL` and `v-CELL` remake one
 view of one cell. `make views` copies the built views over the committed ones. The committed views
 are generated files, and signoff's rebuilt check holds them equal to a fresh build. GDS is built,
 never committed.
