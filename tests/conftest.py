@@ -10,3 +10,4 @@ if str(ROOT) not in sys.path:
 
 def pytest_configure(config):
     config.addinivalue_line("markers", "openroad: runs OpenROAD (seconds each)")
+    config.addinivalue_line("markers", "slow: runs signoff extract and ngspice")

@@ -1,0 +1,128 @@
+library (small) {
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  capacitive_load_unit (1,pf);
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 30;
+  slew_lower_threshold_pct_fall : 30;
+  slew_upper_threshold_pct_rise : 70;
+  slew_derate_from_library : 0.5;
+  lu_table_template (slew_by_load) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.05, 0.2");
+    index_2 ("0.001, 0.011, 0.031");
+  }
+  lu_table_template (load_by_slew) {
+    variable_1 : total_output_net_capacitance;
+    variable_2 : input_net_transition;
+    index_1 ("0.001, 0.011, 0.031");
+    index_2 ("0.01, 0.05, 0.2");
+  }
+  cell (case_inv) {
+    area : 1;
+    pin (Y) {
+      direction : "output";
+      function : "!(A)";
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        cell_rise (slew_by_load) {
+          values ( \
+            "0.010, 0.030, 0.070", \
+            "0.020, 0.050, 0.100", \
+            "0.050, 0.090, 0.160" \
+          );
+        }
+        cell_fall (slew_by_load) {
+          index_1 ("0.01, 0.05, 0.2");
+          index_2 ("0.001, 0.011, 0.031");
+          values ( \
+            "0.012, 0.024, 0.060", \
+            "0.022, 0.040, 0.090", \
+            "0.040, 0.080, 0.140" \
+          );
+        }
+      }
+    }
+    pin (A) {
+      direction : "input";
+      capacitance : 0.002;
+      rise_capacitance : 0.0021;
+      fall_capacitance : 0.0019;
+    }
+  }
+  cell (case_inv_turned) {
+    area : 1;
+    pin (Y) {
+      direction : "output";
+      function : "!(A)";
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        cell_rise (load_by_slew) {
+          values ( \
+            "0.010, 0.020, 0.050", \
+            "0.030, 0.050, 0.090", \
+            "0.070, 0.100, 0.160" \
+          );
+        }
+      }
+    }
+    pin (A) {
+      direction : "input";
+      capacitance : 0.002;
+    }
+  }
+  cell (case_buf) {
+    area : 1;
+    pin (Y) {
+      direction : "output";
+      function : "A";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        cell_rise (slew_by_load) {
+          values ( \
+            "0.010, 0.030, 0.070", \
+            "0.020, 0.050, 0.100", \
+            "0.050, 0.090, 0.160" \
+          );
+        }
+      }
+    }
+    pin (A) {
+      direction : "input";
+      capacitance : 0.002;
+    }
+  }
+  cell (case_xor) {
+    area : 1;
+    pin (Y) {
+      direction : "output";
+      function : "A^B";
+      timing () {
+        related_pin : "A";
+        timing_sense : non_unate;
+        cell_rise (slew_by_load) {
+          values ( \
+            "0.010, 0.030, 0.070", \
+            "0.020, 0.050, 0.100", \
+            "0.050, 0.090, 0.160" \
+          );
+        }
+      }
+    }
+    pin (A) {
+      direction : "input";
+      capacitance : 0.002;
+    }
+    pin (B) {
+      direction : "input";
+      capacitance : 0.002;
+    }
+  }
+}
