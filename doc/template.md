@@ -51,3 +51,25 @@ The area of jw_inv_1 is the figure jw_inv_1.area_um2 of `signoff run signoff/jet
 2026-12-22, in the landing that adds this page. The area of sg13g2_inv_1 is its SIZE in the kit's
 LEF. The ratio is under 1.0, so this cell is no listed miss. A cell that comes out at 1.0 or more
 beside its nearest kit cell is listed as a miss in signoff/pending, and the row is not changed for it.
+
+## Delay beside the kit
+
+FO3 is the library's unit of time. It is the delay of an inverter that drives three inverters like
+itself, the mean of its rise and fall delays from 50% to 50%. The fo3 bench (benches/fo3.sp) runs a
+chain of jw_inv_1 and a chain of the kit's sg13g2_inv_1 side by side in one deck, each on its
+extracted netlist. Two stages ahead of the measured one shape its input edge.
+
+| corner | jw_inv_1 FO3 | sg13g2_inv_1 FO3 | ratio |
+|---|---|---|---|
+| tt (1.20 V, 25 C) | 54.3 ps | 51.7 ps | 1.049 |
+| ss (1.08 V, 125 C) | 85.9 ps | 81.8 ps | 1.050 |
+
+These figures come from the fo3 bench in `signoff run signoff/jetway.toml` at commit de4866d. The
+stretch row inv_fo3_vs_kit asks for a ratio of at most 1.0, so it is a listed miss. The extracted
+netlists show 0.57 fF of wiring on the A pin of jw_inv_1 against 0.36 fF on sg13g2_inv_1. That
+would account for most of the gap, but no change has yet been tried to confirm it.
+
+FO3 is a figure that `signoff` does not simulate again, so tests/test_fo3.py compares it once with a
+second estimate. It takes sg13g2_inv_1's delay from the kit's own Liberty, at the input slew that the
+bench measures and a load of three input capacitances with their wiring. At tt the Liberty gives
+54.7 ps against the simulated 51.7 ps, and at ss 86.8 ps against 81.8 ps. The test allows 25%.
