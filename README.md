@@ -60,12 +60,13 @@ never committed.
 
 ## Times
 
-These are the stage times that `.ci/run` printed on a clean clone of commit 3af01b3, on an
-8-core machine with an empty HOME.
+These are the stage times that `.ci/run` printed on a clean clone of commit 584554a, with an empty
+HOME, held to two cores by `taskset -c 0,1`. The whole run took 86 s. The limit is 60 minutes.
 
 | stage | time |
 |---|---|
-| setup | 10 s |
-| tests | 5 s |
-| build | 1 s |
-| signoff | 16 s |
+| setup | 11 s |
+| tests | 12 s |
+| build | 4 s |
+| block | 4 s |
+| signoff | 55 s |
