@@ -1,6 +1,6 @@
 # Build of the jetway views
 
-PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,$(if $(PYTHON_EXE),$(PYTHON_EXE),python3))
 export PYTHONHASHSEED = 0
 CELLS := $(shell $(PYTHON) -m jetway.build cells)
 
@@ -30,10 +30,17 @@ spec:
 
 # place and route jw_demo
 block: gds lef tech
-	$(PYTHON) -m demo.chains build/demo
+	$(PYTHON) -m demo.block build/demo
 	mkdir -p build/block
 	openroad -exit -no_init -no_splash -log build/block/jw_demo.log flow/block.tcl
 	$(PYTHON) -m flow.def2gds build/block/jw_demo.def build/block/jw_demo.gds
+
+# the loop check on the 6/4 stages' CDL, and on their extracted netlists once signoff extract wrote them
+.PHONY: loops
+loops: cdl-jw_gasp64_e cdl-jw_gasp64_f
+	@echo "loops: CDL build/cdl/jw_gasp64_e.cdl build/cdl/jw_gasp64_f.cdl"
+	@echo "loops: extracted $(or $(wildcard build/extracted/jw_gasp64_*.spice),none (signoff extract has not written build/extracted/jw_gasp64_*.spice))"
+	$(PYTHON) -m jetway.loops build/cdl/jw_gasp64_e.cdl build/cdl/jw_gasp64_f.cdl $(wildcard build/extracted/jw_gasp64_*.spice)
 
 views: all
 	$(PYTHON) -m jetway.views

@@ -17,8 +17,9 @@ and stands in signoff/pending.
    * - B1
      - a fault rebuilds the whole library
      - Makefile, [[fault]] builds
-     - The Makefile has one target a view a cell (gds-CELL, cdl-CELL, lef-CELL, v-CELL). No fault is
-       written yet: they come with the 6/4 stage (plan step 3) and the 9/1 stages (plan step 7).
+     - The Makefile has one target a view a cell (gds-CELL, cdl-CELL, lef-CELL, v-CELL). The fault
+       gasp64_pred_loop_short builds with `make cdl-jw_gasp64_e` alone, and `signoff run` passes
+       faults with it. The 9/1 fault comes with the 9/1 stages (plan step 7).
    * - B2
      - characterisation eats CI
      - jetway/char
@@ -60,13 +61,17 @@ and stands in signoff/pending.
    * - L5
      - the keeper test flips at its own limit
      - jetway/template.py, jetway/loops.py
-     - jetway.template.is_keeper is the one comparison, W/L <= limit. tests/test_template.py holds W/L
-       exactly 0.5 as a keeper and one step past as logic. The loop check that uses it is not built
-       yet (plan step 3).
+     - jetway.template.is_keeper is the one comparison, W/L <= limit, and the loop check calls it.
+       tests/test_template.py holds W/L exactly 0.5 as a keeper and one step past as logic.
+       tests/test_loops.py holds a keeper at the limit, one step past it (the loop becomes shorter and
+       the check fails), and a keeper stack with only one long device.
    * - O1
      - the GasP Liberty model cannot pass logic or arcs
      - cells/gasp64, jetway/char
-     - Not built yet (plan steps 3 and 4).
+     - In both 6/4 forms mc is the third input of the NOR, so fire = pred & !succ & !mc holds when
+       pred and succ are held by sources. The Verilog gives fire as the one function and pred and succ
+       as inout pins. The Liberty model is not built yet (plan step 4), and the logic check of both
+       stages stands in signoff/pending.
    * - O2
      - a block listed as a cell fails logic
      - signoff/jetway.toml

@@ -7,7 +7,7 @@ import sys
 from . import abstract, circuit
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-FAMILIES = ["inv", "tap", "fill"]
+FAMILIES = ["inv", "tap", "fill", "gasp64"]
 OUT = {"gds": "build/gds/{cell}.gds", "cdl": "build/cdl/{cell}.cdl", "lef": "build/lef/{cell}.lef",
        "v": "build/verilog/{cell}.v"}
 
@@ -22,6 +22,14 @@ def family_of(cell):
 def cells():
     """Every cell of the library, family by family."""
     return [name for family in FAMILIES for name in importlib.import_module(f"cells.{family}.circuit").CELLS]
+
+
+def all_circuits():
+    """Every cell's Circuit, by name, including families not yet drawn."""
+    found = {}
+    for family in sorted(p.name for p in (ROOT / "cells").iterdir() if (p / "circuit.py").exists()):
+        found.update(importlib.import_module(f"cells.{family}.circuit").CELLS)
+    return found
 
 
 def build(view, cell):

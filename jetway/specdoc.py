@@ -3,12 +3,26 @@
 import sys
 
 from . import rules as r
-from .template import STATE_WIRE_MAX_FF, T
+from .template import DEMO_FIRE_COUNTS, LOOP_COUNTS, STATE_WIRE_MAX_FF, T
 
 
 def _rule(name):
     section, value, what = r.R[name]
     return f"{name} {value:g} um (section {section})"
+
+
+def _gates(count):
+    return f"{count} gate" if count == 1 else f"{count} gates"
+
+
+def _loop_rows():
+    """The table of counts that jetway/loops.py checks, from the template's LOOP_COUNTS."""
+    rows = [f"| {', '.join(kind['cells'])} | {_gates(kind['forward'])} | {_gates(kind['reverse'])} | "
+            f"{_gates(kind['loop'])} |" for kind in LOOP_COUNTS.values()]
+    fire = ", ".join(f"{source} to {target} {count}" for source, target, count in DEMO_FIRE_COUNTS)
+    total = sum(count for _, _, count in DEMO_FIRE_COUNTS)
+    rows.append(f"| two-FIFO demonstrator | {fire}; sum {total} | | |")
+    return rows
 
 
 def text():
@@ -56,11 +70,8 @@ def text():
     out += [f"| {a} | {b} | {c} |" for a, b, c in rows]
     out += ["", "## Counts the loop check must find", "",
             "| stage | forward, state wire to state wire | reverse | loop through each state wire |",
-            "|---|---|---|---|",
-            "| jw_gasp64_e, jw_gasp64_f | 6 gates | 4 gates | 5 gates |",
-            "| jw_gasp91_hl, jw_gasp91_lh | 9 gates | 1 gate | 5 gates |",
-            "| two-FIFO demonstrator | fire[2] to fire[3] 8, fire[3] to fire[4] 10, fire[4] to fire[5] 6; sum 24 | | |",
-            ""]
+            "|---|---|---|---|"]
+    out += _loop_rows() + [""]
     return "\n".join(out)
 
 

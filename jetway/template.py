@@ -207,6 +207,8 @@ class Template:
         need(self.tap_pitch / 2 <= r.LU_b + 1e-9, "LU.b",
              f"tap pitch {self.tap_pitch} um leaves a cell more than {r.LU_b} um from a substrate tie")
         need(0 < self.keeper_wl_max < 1, "keeper", "the keeper W/L limit must lie between 0 and 1")
+        need(KEEPER_W / KEEPER_L <= self.keeper_wl_max + 1e-12, "keeper",
+             f"keeper devices {KEEPER_W} / {KEEPER_L} um are over the W/L limit {self.keeper_wl_max}")
         return found
 
     def check(self):
@@ -220,6 +222,54 @@ class Template:
 
 # the most routed wire on a state wire, besides the pins of its two stages
 STATE_WIRE_MAX_FF = 10.0
+
+# the most load on a stage's fire pin: one fire amplifier or two latches
+FIRE_MAX_FF = 5.0
+
+# keepers at the least width and a long channel, under the keeper limit
+KEEPER_W = r.Act_a
+KEEPER_L = 0.35
+
+# device widths of the 6/4 stage in um, (N, P) for an inverter
+GASP64_WIDTH = {
+    "I1": (0.15, 0.22),
+    "NOR": (0.30, 1.20),
+    "I2": (0.30, 0.45),
+    "I3": (0.60, 0.90),
+    "I4": (0.15, 0.22),
+    "KI": (0.15, 0.22),
+    "P": 0.80,
+    "D": 0.40,
+    "MC": 0.30,
+    "MCI": (0.15, 0.22),
+    "MCP": 0.45,
+}
+
+# channel lengths of the 6/4 stage's logic in um, longer than the least so that each gate's delay
+# comes near one FO3 of jw_inv_1
+GASP64_LENGTH = {
+    "I1": 0.25,
+    "NOR": 0.15,
+    "I2": 0.25,
+    "I3": 0.16,
+    "I4": 0.25,
+    "KI": 0.20,
+    "P": r.L_MIN,
+    "D": r.L_MIN,
+    "MC": r.L_MIN,
+    "MCI": r.L_MIN,
+    "MCP": r.L_MIN,
+}
+
+# gates the loop check must count in each kind of stage, keyed by its cells' common prefix: forward
+# pred to succ, reverse succ to pred, and the shortest loop through each state wire
+LOOP_COUNTS = {
+    "jw_gasp64": {"cells": ("jw_gasp64_e", "jw_gasp64_f"), "forward": 6, "reverse": 4, "loop": 5},
+    "jw_gasp91": {"cells": ("jw_gasp91_hl", "jw_gasp91_lh"), "forward": 9, "reverse": 1, "loop": 5},
+}
+
+# gates from fire to fire along the two-FIFO demonstrator's forward path
+DEMO_FIRE_COUNTS = (("fire[2]", "fire[3]", 8), ("fire[3]", "fire[4]", 10), ("fire[4]", "fire[5]", 6))
 
 
 def is_keeper(w, l, limit=None):

@@ -9,14 +9,14 @@ import subprocess
 import klayout.db as db
 import pytest
 
-from demo import chains
+from demo import block
 from flow import def2gds
 from jetway import abstract, build, techlef
 from jetway.template import T
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "flow"
-DESIGN = chains.DESIGN
+DESIGN = block.DESIGN
 TAP = "jw_tap"
 LOST_CELL = "jw_fill_1"
 PORT = "in0"
@@ -63,7 +63,7 @@ def run_flow(folder, views, floorplan_case=None, shifted_layers=()):
     """Run a copy of flow/ in folder on a copy of the views; return (exit status, printed text)."""
     shutil.copytree(ROOT / "flow", folder / "flow", ignore=shutil.ignore_patterns("__pycache__"))
     shutil.copytree(views / "build", folder / "build")
-    chains.write(folder / "build" / "demo")
+    block.write(folder / "build" / "demo")
 
     # put the case's values in place of the floorplan's own
     if floorplan_case:
@@ -175,7 +175,7 @@ def test_def2gds_converts_the_good_block(good_block, views, tmp_path, capsys):
     layout = db.Layout()
     layout.read(str(gds))
     assert [cell.name for cell in layout.top_cells()] == [DESIGN]
-    assert f"{len(chains.ports()) + 2} ports labelled on their pins" in out
+    assert f"{len(sum(block.ports(), [])) + 2} ports labelled on their pins" in out
 
 
 def refused(text, folder, views, name):

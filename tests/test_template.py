@@ -45,6 +45,7 @@ LIMITS = [
     ("LU.b", {"tap_pitch": 40.0}, {"tap_pitch": 40.005}),
     ("keeper", {"keeper_wl_max": 0.5}, {"keeper_wl_max": 1.0}),
     ("keeper", {"keeper_wl_max": 0.5}, {"keeper_wl_max": 0.0}),
+    ("keeper", {"keeper_wl_max": 0.43}, {"keeper_wl_max": 0.425}),
 ]
 
 

@@ -1,0 +1,190 @@
+"""Diffusion strips and wires of row cells."""
+
+import dataclasses
+import math
+
+from . import rules as r
+from .template import T
+
+HALF_CUT = r.snap(r.Cnt_a / 2)
+CUT_REGION = r.snap(HALF_CUT + r.Cnt_c)            # Activ beyond a contact's centre
+CUT_PITCH = r.snap(r.Cnt_a + r.Cnt_b)
+N_CUT_LOW = r.snap(T.rail_in + r.M1_b + r.M1_c1)  # lowest NMOS contact whose Metal1 keeps M1.b to VSS
+N_ROOM = r.snap(N_CUT_LOW + r.Cnt_a + r.Cnt_c - T.n_bot)
+P_ROOM = r.snap(r.Cnt_a + 2 * r.Cnt_c)
+LANE_PITCH = r.snap(r.M1_a + r.M1_b)
+POLY_PAD = r.snap(r.Cnt_a + 2 * r.Cnt_d)
+CAP = r.snap(HALF_CUT + r.M1_c1)                   # Metal1 beyond a contact's centre along a line
+CUT_LANE = r.snap(CAP + r.M1_b + r.M1_a / 2)       # a contact capped along y to the next line
+SUPPLY = ("VSS", "VDD")
+
+
+@dataclasses.dataclass
+class Node:
+    """A diffusion node: a contact column, or with cuts < 0 the bare diffusion between two gates in series."""
+    net: str
+    name: str = ""
+    cuts: int = 0      # contacts, counted from the rail side; 0: as many as fit
+
+
+@dataclasses.dataclass
+class Gate:
+    net: str
+    w: float
+    l: float = r.L_MIN
+    name: str = ""
+
+
+@dataclasses.dataclass
+class Column:
+    n: object = None
+    p: object = None
+
+
+def _contacted(item):
+    return isinstance(item, Node) and item.cuts >= 0
+
+
+def _distance(a, b, region):
+    """Least centre distance from item a to the next item b of the same row."""
+    if isinstance(a, Node) and isinstance(b, Node):
+        return r.snap(2 * CUT_REGION + r.Act_b)
+    node, gate = (a, b) if isinstance(a, Node) else (b, a)
+    if not _contacted(node):
+        return r.snap(gate.l / 2 + r.Gat_b / 2)
+    if region[id(node)] > gate.w + 1e-9:
+        # a taller contact region beside a narrow gate: its step keeps Gat.d from the end cap
+        return r.snap(CUT_REGION + r.Gat_d + gate.l / 2)
+    return r.snap(HALF_CUT + r.Cnt_f + gate.l / 2)
+
+
+class Plan:
+    """Columns of NMOS and PMOS items; a gate in both rows of a column is one poly line when the nets agree."""
+
+    def __init__(self, columns, x0=None):
+        self.columns = columns
+        self.region = {}
+        for kind in "np":
+            items = [getattr(c, kind) for c in columns if getattr(c, kind) is not None]
+            room = N_ROOM if kind == "n" else P_ROOM
+            for i, item in enumerate(items):
+                if _contacted(item):
+                    widths = [room] + [g.w for g in (items[i - 1] if i else None, items[i + 1] if i + 1 < len(items)
+                                                     else None) if isinstance(g, Gate)]
+                    self.region[id(item)] = r.snap(max(widths))
+        self.x = []
+        last = {"n": None, "p": None}
+        start = x0 if x0 is not None else r.snap(T.activ_edge + CUT_REGION)
+        for c in columns:
+            x = start if not self.x else self.x[-1]
+            for kind in "np":
+                item = getattr(c, kind)
+                if item is None:
+                    continue
+                prev = last[kind]
+                if prev is not None:
+                    x = max(x, r.snap(prev[1] + _distance(prev[0], item, self.region)))
+            self.x.append(x)
+            for kind in "np":
+                if getattr(c, kind) is not None:
+                    last[kind] = (getattr(c, kind), x)
+        self.at = {}
+        for c, x in zip(columns, self.x):
+            for kind in "np":
+                item = getattr(c, kind)
+                if item is not None and item.name:
+                    self.at[item.name] = x
+        self.cuts = {}
+        self.polys = {}
+
+    # geometry of one item -----------------------------------------------------------------------
+    def span(self, kind, item):
+        """(y0, y1) of the item's Activ."""
+        h = item.w if isinstance(item, Gate) else self.region[id(item)]
+        return (T.n_bot, r.snap(T.n_bot + h)) if kind == "n" else (r.snap(T.p_top - h), T.p_top)
+
+    def cut_span(self, kind, item):
+        """(y0, y1) of the item's contact column."""
+        y0, y1 = self.span(kind, item)
+        if kind == "n":
+            lo, hi = N_CUT_LOW, r.snap(y1 - r.Cnt_c)
+        else:
+            lo, hi = r.snap(y0 + r.Cnt_c), r.snap(T.p_top - r.Cnt_c)
+        fit = int(math.floor((hi - lo - r.Cnt_a) / CUT_PITCH + 1e-9)) + 1
+        n = min(fit, item.cuts) if item.cuts > 0 else fit
+        if n < 1:
+            raise ValueError(f"node {item.name or item.net}: no room for a contact")
+        h = r.snap(r.Cnt_a + (n - 1) * CUT_PITCH)
+        return (lo, r.snap(lo + h)) if kind == "n" else (r.snap(hi - h), hi)
+
+    # drawing ------------------------------------------------------------------------------------
+    def draw(self, cell):
+        """Activ, contacts with their Metal1, and gate poly. Supply contacts run to their rails."""
+        for kind in "np":
+            row = [(c, x) for c, x in zip(self.columns, self.x) if getattr(c, kind) is not None]
+            for i, (c, x) in enumerate(row):
+                item = getattr(c, kind)
+                if isinstance(item, Gate):
+                    left, right = row[i - 1][1], row[i + 1][1]
+                    y0, y1 = self.span(kind, item)
+                    cell.box("Activ", left, y0, right, y1)
+                elif _contacted(item):
+                    y0, y1 = self.span(kind, item)
+                    cell.box("Activ", r.snap(x - CUT_REGION), y0, r.snap(x + CUT_REGION), y1)
+                    self._contacts(cell, kind, item, x)
+        for c, x in zip(self.columns, self.x):
+            n, p = c.n if isinstance(c.n, Gate) else None, c.p if isinstance(c.p, Gate) else None
+            if n and p and n.net == p.net and n.l == p.l:
+                y0, y1 = r.snap(self.span("n", n)[0] - r.Gat_c), r.snap(self.span("p", p)[1] + r.Gat_c)
+                self._poly(cell, n, x, y0, y1)
+                if p.name:
+                    self.polys[p.name] = self.polys[n.name] if n.name else (x, y0, y1)
+                continue
+            for kind, g in (("n", n), ("p", p)):
+                if g:
+                    y0, y1 = self.span(kind, g)
+                    self._poly(cell, g, x, r.snap(y0 - r.Gat_c), r.snap(y1 + r.Gat_c))
+
+    def _poly(self, cell, gate, x, y0, y1):
+        h = r.snap(gate.l / 2)
+        cell.box("GatPoly", r.snap(x - h), y0, r.snap(x + h), y1)
+        if gate.name:
+            self.polys[gate.name] = (x, y0, y1)
+
+    def _contacts(self, cell, kind, item, x):
+        lo, hi = self.cut_span(kind, item)
+        n = int(round((hi - lo - r.Cnt_a) / CUT_PITCH)) + 1
+        for i in range(n):
+            y = r.snap(lo + i * CUT_PITCH)
+            cell.box("Cont", r.snap(x - HALF_CUT), y, r.snap(x + HALF_CUT), r.snap(y + r.Cnt_a))
+        if item.net in SUPPLY:
+            # capped along x, so the Metal1 ends at the contact on the side away from the rail
+            box = (r.snap(x - CAP), 0 if kind == "n" else lo, r.snap(x + CAP), hi if kind == "n" else T.row_h)
+        else:
+            box = (r.snap(x - HALF_CUT), r.snap(lo - r.M1_c1), r.snap(x + HALF_CUT), r.snap(hi + r.M1_c1))
+        cell.box("Metal1", *box)
+        if item.name:
+            self.cuts[item.name] = box
+
+
+# wires ----------------------------------------------------------------------------------------------
+def hline(cell, layer, y, x0, x1, w=None):
+    """A horizontal wire of width w centred on y from x0 to x1 (the ends are exact)."""
+    w = w if w is not None else (r.M1_a if layer == "Metal1" else r.L_MIN)
+    h = r.snap(w / 2)
+    cell.box(layer, min(x0, x1), r.snap(y - h), max(x0, x1), r.snap(y + h))
+
+
+def vline(cell, layer, x, y0, y1, w=None):
+    w = w if w is not None else (r.M1_a if layer == "Metal1" else r.L_MIN)
+    h = r.snap(w / 2)
+    cell.box(layer, r.snap(x - h), min(y0, y1), r.snap(x + h), max(y0, y1))
+
+
+def poly_contact(cell, x, y, along="x"):
+    """A contact on a GatPoly pad at (x, y), its Metal1 with end caps along x or y."""
+    p = r.snap(POLY_PAD / 2)
+    cell.box("GatPoly", r.snap(x - p), r.snap(y - p), r.snap(x + p), r.snap(y + p))
+    cell.box("Cont", r.snap(x - HALF_CUT), r.snap(y - HALF_CUT), r.snap(x + HALF_CUT), r.snap(y + HALF_CUT))
+    a, b = (CAP, HALF_CUT) if along == "x" else (HALF_CUT, CAP)
+    cell.box("Metal1", r.snap(x - a), r.snap(y - b), r.snap(x + a), r.snap(y + b))

@@ -1,0 +1,243 @@
+"""Tests of the loop check."""
+
+import pathlib
+import re
+import subprocess
+import sys
+
+import pytest
+
+from cells.gasp64 import circuit as gasp64
+from jetway import circuit, loops
+from jetway.template import LOOP_COUNTS, T, is_keeper
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "loops"
+STAGES = ("jw_gasp64_e", "jw_gasp64_f")
+
+
+def real_cdl(folder, cell):
+    """The stage's CDL as jetway/build.py writes it, from cells/gasp64/circuit.py."""
+    path = folder / f"{cell}.cdl"
+    path.write_text(circuit.cdl(gasp64.CELLS[cell], "tests/test_loops.py"))
+    return path
+
+
+def extracted_form(cdl_path, folder):
+    """The same devices in the form of signoff extract's netlist: X devices, area and perimeter
+    parameters, l on a continuation line, wire capacitors, `.ends NAME`."""
+    lines, nets, devices = [], set(), 0
+    for line in cdl_path.read_text().splitlines():
+        words = line.split()
+        if not words or line.startswith("*"):
+            continue
+        if words[0] == ".SUBCKT":
+            cell = words[1]
+            lines += [f"* {cell}, in the form of an extracted netlist, written by tests/test_loops.py",
+                      f".subckt {' '.join(words[1:])}"]
+        elif words[0][0] == "M":
+            d, g, s, b, model = words[1:6]
+            w, l = words[6], words[7]
+            lines += [f"X{devices} {d} {g} {s} {b} {model} ad=0.1p pd=1.2u as=0.1p ps=1.2u {w}",
+                      f"+ {l} pre_layout=0"]
+            nets.update((d, g, s))
+            devices += 1
+    lines += [f"Cw{i} {net} VSS 1.5e-17" for i, net in enumerate(sorted(nets))]
+    lines.append(f".ends {cell}")
+    path = folder / f"{cell}.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run(path):
+    """The check's (passed, text) lines for the one cell of a netlist."""
+    cells = loops.read(path)
+    assert len(cells) == 1
+    print(f"{path.name}: {cells[0].name}")
+    results = loops.check(cells[0])
+    for passed, text in results:
+        print(f"  {'PASS' if passed else 'FAIL'} {text}")
+    return results
+
+
+def failures(path):
+    return [text for passed, text in run(path) if not passed]
+
+
+# The real stage ----------------------------------------------------------------------------------
+@pytest.mark.parametrize("cell", STAGES)
+@pytest.mark.parametrize("form", ["cdl", "extracted"])
+def test_real_stage_passes_5_5_6_4(tmp_path, cell, form):
+    path = real_cdl(tmp_path, cell)
+    if form == "extracted":
+        path = extracted_form(path, tmp_path)
+    counts = LOOP_COUNTS["jw_gasp64"]
+    assert (counts["loop"], counts["forward"], counts["reverse"]) == (5, 6, 4)
+    results = run(path)
+    assert all(passed for passed, _ in results), results
+    assert [text for _, text in results] == [
+        f"{cell}: the shortest loop through pred has 5 gates",
+        f"{cell}: the shortest loop through succ has 5 gates",
+        f"{cell}: the shortest forward path from pred to succ has 6 gates",
+        f"{cell}: the shortest reverse path from succ to pred has 4 gates"]
+
+
+# the 6/4 stage's gates, counted by reading its CDL: name, devices, inputs that drive, outputs,
+# devices that drive nothing
+HAND_COUNT = {
+    "I1": (("MI1N", "MI1P"), ("pred",), ("pred_bar",), ()),
+    "N": (("MN1", "MN2", "MN3", "MNP1", "MNP2", "MNP3"), ("mc", "pred_bar", "succ"), ("go",), ()),
+    "I2": (("MI2N", "MI2P"), ("go",), ("go_bar",), ()),
+    "I3": (("MI3N", "MI3P"), ("go_bar",), ("fire",), ()),
+    "I4": (("MI4N", "MI4P"), ("fire",), ("fire_bar",), ()),
+    "P": (("MP", "MKL1", "MKL2"), ("fire_bar",), ("succ",), ("MKL1", "MKL2")),
+    "D": (("MD", "MKH1", "MKH2", "MMC"), ("fire", "mc"), ("pred",), ("MKH1", "MKH2")),
+    "KI": (("MKIN", "MKIP"), ("succ",), ("succ_bar",), ()),
+}
+HAND_COUNT_F = dict(HAND_COUNT,
+                    D=(("MD", "MKH1", "MKH2", "MMC"), ("fire", "mc_bar"), ("pred",), ("MKH1", "MKH2")),
+                    MCI=(("MMCIN", "MMCIP"), ("mc",), ("mc_bar",), ()))
+
+
+@pytest.mark.parametrize("cell, hand", [("jw_gasp64_e", HAND_COUNT), ("jw_gasp64_f", HAND_COUNT_F)])
+def test_gates_match_the_hand_count(tmp_path, cell, hand):
+    found = loops.gates(loops.read(real_cdl(tmp_path, cell))[0])
+    for gate in found:
+        print(f"{cell}: {gate.name}: {' '.join(gate.inputs)} -> {' '.join(gate.outputs)}"
+              f"{'; keepers ' + ' '.join(gate.keepers) if gate.keepers else ''}")
+    assert {(tuple(sorted(g.devices)), g.inputs, g.outputs, tuple(sorted(g.keepers))) for g in found} == \
+        {(tuple(sorted(devices)), inputs, outputs, keepers) for devices, inputs, outputs, keepers in hand.values()}
+
+    # each driving input of a gate is one edge to its output
+    edges = {(a, y) for _, inputs, outputs, _ in hand.values() for a in inputs for y in outputs}
+    g = loops.graph(loops.read(real_cdl(tmp_path, cell))[0])
+    print(f"{cell}: {g.number_of_edges()} edges")
+    assert set(g.edges) == edges
+
+
+# Counts just past the limits ---------------------------------------------------------------------
+@pytest.mark.parametrize("case, wire, count", [
+    ("pred_loop4.cdl", "pred", 4), ("pred_loop6.cdl", "pred", 6),
+    ("succ_loop4.cdl", "succ", 4), ("succ_loop6.cdl", "succ", 6)])
+def test_loop_of_4_or_6_gates_fails(case, wire, count):
+    found = failures(CASES / case)
+    cell = loops.read(CASES / case)[0].name
+    assert f"{cell}: the shortest loop through {wire} has {count} gates, not 5" in found
+    other = "succ" if wire == "pred" else "pred"
+    assert not any(f"loop through {other}" in text for text in found)
+
+
+@pytest.mark.parametrize("case", ["long_paths_first.cdl", "long_paths_last.cdl"])
+def test_longer_loops_and_paths_in_either_order_give_the_shortest(case):
+    # loops of 7 gates through pred and succ, a forward path of 8 and a reverse path of 6
+    results = run(CASES / case)
+    assert all(passed for passed, _ in results)
+    assert [int(re.search(r"has (\d+) gates", text).group(1)) for _, text in results] == [5, 5, 6, 4]
+
+
+# Keepers -----------------------------------------------------------------------------------------
+@pytest.mark.parametrize("case, weak", [("keeper_at_limit.cdl", True), ("keeper_past_limit.cdl", False)])
+def test_keeper_cases_sit_either_side_of_the_limit(case, weak):
+    for device in loops.read(CASES / case)[0].devices:
+        if device.name in ("MKH1", "MKH2"):
+            print(f"{case}: {device.name} W/L = {device.w} / {device.l}, limit {T.keeper_wl_max}")
+            assert is_keeper(device.w, device.l) is weak
+
+
+def test_keeper_at_the_limit_is_a_keeper():
+    assert failures(CASES / "keeper_at_limit.cdl") == []
+    gate = [g for g in loops.gates(loops.read(CASES / "keeper_at_limit.cdl")[0]) if "MD" in g.devices][0]
+    assert set(gate.keepers) == {"MKH1", "MKH2"}
+
+
+def test_keeper_one_step_past_the_limit_is_logic_and_shortens_the_loop():
+    found = failures(CASES / "keeper_past_limit.cdl")
+    assert "jw_gasp64_keep51: the shortest loop through pred has 2 gates, not 5" in found
+
+
+@pytest.mark.parametrize("case", ["keeper_long_at_rail.cdl", "keeper_long_at_wire.cdl"])
+def test_keeper_stack_with_one_long_device_is_a_keeper(case):
+    assert failures(CASES / case) == []
+    keepers = {d for g in loops.gates(loops.read(CASES / case)[0]) for d in g.keepers}
+    print(f"{case}: keepers {sorted(keepers)}")
+    assert keepers == {"MKH1", "MKH2", "MKL1", "MKL2"}
+
+
+# Netlists that cannot be read --------------------------------------------------------------------
+@pytest.mark.parametrize("case, line, message", [
+    ("garbled_device.cdl", 4, "cannot read the device line 'MI1P pred_bar pred VDD'"),
+    ("no_width.cdl", 4, "device MI1P has no w"),
+    ("no_length.cdl", 4, "device MI1P has no l"),
+    ("bad_number.cdl", 3, "cannot read the number '0.24q'"),
+    ("unknown_model.cdl", 4, "cannot classify MI1P: nokit_pmos is not"),
+    ("rail_to_rail.cdl", 4, "cannot classify MX: its channel joins VDD and VSS only"),
+    ("resistor.spice", 4, "cannot read 'R0 pred_bar pred_bar_1 12.5'"),
+    ("garbled_capacitor.spice", 4, "cannot read 'Cw0 pred VSS'"),
+    ("unclosed.cdl", 2, ".subckt jw_gasp64_unclosed has no .ends"),
+    ("stray_continuation.cdl", 1, "continuation line with nothing before it"),
+])
+def test_unreadable_netlist_fails_naming_the_line(case, line, message):
+    with pytest.raises(loops.LoopError) as error:
+        loops.read(CASES / case)
+    print(f"{case}: {error.value}")
+    assert str(error.value).startswith(f"{CASES / case}:{line}: {message}")
+
+
+def test_netlist_without_subcircuit_fails():
+    with pytest.raises(loops.LoopError, match="no .subckt"):
+        loops.read(CASES / "no_subckt.cdl")
+
+
+@pytest.mark.parametrize("case, line, message", [
+    ("dangling_gate.cdl", 3, "cannot classify the gate MI1N+MI1P: it drives no net that is read or a port"),
+    ("missing_succ.cdl", 2, "state wire succ is missing from jw_gasp64_nosucc"),
+    ("no_counts.cdl", 2, "no loop counts for jw_inv_9; the check knows jw_gasp64_*, jw_gasp91_*"),
+])
+def test_unclassified_gate_missing_wire_or_unknown_cell_fails(case, line, message):
+    cell = loops.read(CASES / case)[0]
+    with pytest.raises(loops.LoopError) as error:
+        loops.check(cell)
+    print(f"{case}: {error.value}")
+    assert str(error.value) == f"{CASES / case}:{line}: {message}"
+
+
+# The command line --------------------------------------------------------------------------------
+def command(*paths):
+    run = subprocess.run([sys.executable, "-m", "jetway.loops", *map(str, paths)], cwd=ROOT,
+                         capture_output=True, text=True)
+    print(run.stdout + run.stderr)
+    return run
+
+
+def test_command_passes_the_real_stages(tmp_path):
+    run = command(*(real_cdl(tmp_path, cell) for cell in STAGES))
+    assert run.returncode == 0
+    assert run.stdout.count("PASS ") == 8 and "FAIL" not in run.stdout
+    assert run.stdout.splitlines()[-1] == "loops: cells checked 2, failures 0"
+
+
+def test_command_fails_on_a_short_loop_beside_a_good_stage(tmp_path):
+    run = command(real_cdl(tmp_path, "jw_gasp64_e"), CASES / "pred_loop4.cdl")
+    assert run.returncode == 1
+    assert "FAIL jw_gasp64_loop4: the shortest loop through pred has 4 gates, not 5" in run.stdout.splitlines()
+
+
+def test_command_fails_on_an_unreadable_netlist_and_a_missing_file(tmp_path):
+    run = command(CASES / "garbled_device.cdl", tmp_path / "absent.cdl")
+    assert run.returncode == 1
+    assert f"FAIL {CASES / 'garbled_device.cdl'}:4: cannot read the device line" in run.stdout
+    assert "absent.cdl" in run.stdout
+
+
+def test_command_without_netlists_fails():
+    assert command().returncode == 2
+
+
+def test_command_checks_every_cell_of_a_file_after_a_refused_one(tmp_path):
+    both = tmp_path / "both.cdl"
+    both.write_text((CASES / "no_counts.cdl").read_text() + real_cdl(tmp_path, "jw_gasp64_e").read_text())
+    run = command(both)
+    assert run.returncode == 1
+    assert "no loop counts for jw_inv_9" in run.stdout
+    assert run.stdout.count("PASS jw_gasp64_e: ") == 4
+    assert run.stdout.splitlines()[-1] == "loops: cells checked 1, failures 1"

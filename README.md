@@ -45,16 +45,21 @@ with the lock.
 | jetway/abstract.py | a cell's LEF, read from its built GDS |
 | jetway/techlef.py | lef/jw_tech.lef, the technology LEF with SITE jw_site |
 | jetway/specdoc.py | doc/spec.md |
+| jetway/strips.py | device columns and wiring helpers for the cell layouts |
+| jetway/loops.py | the loop check: gates, loops and state-wire paths of a transistor netlist |
+| jetway/kitlib.py | one kit cell's timing from the kit's Liberty, for the FO3 cross-check |
 | jetway/literals.py | the scan that keeps length literals inside the rule table and the template |
 | cells/FAMILY/ | circuit.py, layout.py and the committed views (CDL, LEF, Verilog) of each cell |
-| demo/chains.py | jw_demo, the demonstrator block: its Verilog, CDL and floorplan numbers |
+| demo/block.py | jw_demo, the demonstrator block: its Verilog, CDL and floorplan numbers from its parts |
+| demo/chains.py, demo/rings.py | the parts of jw_demo: inverter chains, and the two rings of 6/4 stages |
 | flow/block.tcl | the OpenROAD flow of jw_demo: floorplan, taps, power grid, placement, routing, fill |
 | flow/def2gds.py | the block's GDS, from its DEF and the cells' GDS |
 | benches/ | ngspice decks that `signoff` runs on the extracted netlists |
 | signoff/ | the configuration, the locked limits and the pending list |
 
 `make` builds every view into build/, and the block jw_demo into build/block/. `make gds-CELL`, `cdl-CELL`, `lef-CELL` and `v-CELL` remake one
-view of one cell. `make views` copies the built views over the committed ones. The committed views
+view of one cell. `make loops` runs the loop check on the 6/4 stages' CDL and, where `signoff extract`
+has written them, on their extracted netlists. `make views` copies the built views over the committed ones. The committed views
 are generated files, and signoff's rebuilt check holds them equal to a fresh build. GDS is built,
 never committed.
 

@@ -5,13 +5,23 @@ cells on jw_site rows, routes them, and fills the rows. `signoff run` then judge
 the kit's DRC and in LVS, as its routed check. The block grows with the library. It must use every
 row cell as now drawn.
 
-## Its first form
+## What it holds
 
-The first form holds four chains of 32 jw_inv_1 between block pins. demo/chains.py writes its
-Verilog, its CDL and its floorplan numbers from one description.
+demo/block.py writes the block's Verilog, its CDL and its floorplan numbers from its parts. Each part
+is one description in its own module.
 
-You build it with `make block`. The flow runs these steps.
+| part | module | what it holds |
+|---|---|---|
+| chains | demo/chains.py | four chains of 32 jw_inv_1 between block pins |
+| rings | demo/rings.py | the two rings of the "Six-Four GasP" handout's ringOf10: ten 6/4 stages with one jw_gasp64_f and nine jw_gasp64_e, and ten with one jw_gasp64_e and nine jw_gasp64_f |
 
+Master clear comes in on the pin mc and is buffered by two jw_inv_1 before it reaches the twenty
+stages. The fire of each ring's first stage leaves the block through a jw_inv_1. The data latches of
+the rings come with jw_latch_1.
+
+## The flow
+
+You build the block with `make block`. The flow runs these steps.
 1. It reads lef/jw_tech.lef and the cells' LEF. It reads no kit LEF.
 2. It makes rows of jw_site and the tracks that the technology LEF states. It stops if a row starts
    off the site grid or off any routing layer's track grid.
@@ -29,13 +39,15 @@ You build it with `make block`. The flow runs these steps.
 
 | figure | value |
 |---|---|
-| die | 90.24 x 26.88 um |
-| core | 86.4 x 20.16 um, 6 rows of 180 sites |
-| jw_inv_1 | 128 |
-| jw_tap | 28, of which 12 are row ends |
-| jw_fill_4, jw_fill_2, jw_fill_1 | 141, 26, 24 |
-| instances | 347 |
+| die | 116.16 x 33.6 um |
+| core | 112.32 x 26.88 um, 8 rows of 234 sites |
+| jw_inv_1 | 132 |
+| jw_gasp64_e, jw_gasp64_f | 10, 10 |
+| jw_tap | 46 |
+| jw_fill_4, jw_fill_2, jw_fill_1 | 182, 39, 38 |
+| instances | 457 |
 | widest gap between taps | 35.52 um |
 | routed check | pass: DRC clean, LVS matches |
 
-These figures come from `make block` and `signoff run signoff/jetway.toml` at commit dd41786.
+These figures come from `make block` and `signoff run signoff/jetway.toml` on the landing that adds the
+rings, 2026-12-22.

@@ -1,0 +1,99 @@
+# The 6/4 GasP stages jw_gasp64_e and jw_gasp64_f
+
+A 6/4 GasP stage moves one word of a self-timed FIFO. It has two state wires, pred towards the
+stage before it and succ towards the stage after it. Both wires use HI-is-FULL. When pred is FULL,
+succ is EMPTY and master clear is off, the stage fires. The fire pulse drains pred, fills succ and
+opens the stage's data latches. The circuit follows the section SIX-FOUR GasP of the "Six-Four GasP"
+handout.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| pred | inout | state wire to the predecessor, HI is FULL. The stage only drains it. |
+| succ | inout | state wire to the successor, HI is FULL. The stage only fills it. |
+| fire | output | a positive pulse of about five gate delays: fire = pred & !succ & !mc |
+| mc | input | master clear, HI while clearing. No stage fires while it is HI. |
+| VDD, VSS | supply | |
+
+The two cells differ only in master clear. jw_gasp64_e pulls pred LO (EMPTY) with an nmos on mc.
+jw_gasp64_f pulls pred HI (FULL) with a pmos on inverted mc. You connect succ of one stage to pred of
+the next. Each state wire joins exactly two stages.
+
+## The gates
+
+| gate | input | output | what it does |
+|---|---|---|---|
+| I1 | pred | pred_bar | inverter |
+| N | pred_bar, succ, mc | go | three-input NOR: pred FULL, succ EMPTY, not clearing |
+| I2 | go | go_bar | inverter |
+| I3 | go_bar | fire | inverter: fire is two inverters after the AND function |
+| I4 | fire | fire_bar | inverter |
+| P | fire_bar | succ | pmos that fills succ |
+| D | fire | pred | nmos that drains pred |
+| KI | succ | succ_bar | inverter that lets the succ keeper sense the wire |
+
+The predecessor loop is pred, I1, N, I2, I3, D: five gates. The successor loop is succ, N, I2, I3,
+I4, P: five gates. From state wire to state wire the forward path has six gates (I1 N I2 I3 I4 P) and
+the reverse path four (N I2 I3 D). The loop check (`make loops`) finds these counts in the CDL and in
+the extracted netlist.
+
+mc is the third input of N in both forms. So fire = pred & !succ & !mc holds even where pred and succ
+are held by sources, and no stage fires against the clear devices.
+
+## Keepers
+
+Between fire pulses no stage drives a state wire, so keepers hold it. Each stage keeps, on each wire
+it drives, the level that its neighbour drove. It keeps it only while it is not about to drive the
+wire the other way.
+
+- On pred, two weak pmos in series from VDD keep pred HI. One is on while pred is HI (gate pred_bar).
+  The other turns off when go rises (gate go), two gates before D drains pred.
+- On succ, two weak nmos in series to VSS keep succ LO. One is on while succ is LO (gate succ_bar).
+  The other turns off when go_bar falls (gate go_bar), two gates before P fills succ.
+
+So on every state wire one stage keeps HI and the other keeps LO. The keeper devices are 0.15 um
+wide and 0.35 um long, under the template's keeper limit of W/L 0.5. The loop check tells them from
+logic by that limit.
+
+## The ends of a FIFO
+
+A wire at the end of a FIFO has only one stage, so only one of its two keepers is there. The
+environment must keep the other level. Your source must keep its wire EMPTY until it fills it, and
+your sink must keep its wire FULL until it drains it.
+
+## Sizing
+
+Each gate of the two loops should take about one FO3, the delay of jw_inv_1 driving three of itself.
+Then the forward latency is about six FO3, the reverse latency four and the fire pulse five. The
+specification allows 20% on each latency and 4 to 6 FO3 for the pulse.
+
+The loads are fixed at the two ends of the loops. fire carries at most 5 fF outside the cell, one
+fire amplifier or two latches. A state wire carries the pins of its two stages and at most 10 fF of
+routed wire. Inside the loops the gates are small, and several of them drive more than three times
+their own input. Minimum-width devices switch faster per unit of load than jw_inv_1, so the inverters
+I1, I2, I4 and KI have channels longer than the least. The widths and lengths are in
+jetway/template.py (GASP64_WIDTH and GASP64_LENGTH).
+
+The sizes were chosen with ten-stage rings of the schematic netlists at tt. There the forward
+latency came to 5.6 FO3, the reverse latency to 3.9 FO3 and the fire pulse to 4.2 FO3. The same
+rings on the extracted netlists at tt give 9.5 FO3 forward, 6.95 FO3 reverse and about 7.5 FO3 of
+pulse. Extraction adds 1 to 3.4 fF of wiring to each inner net, more than most gate inputs, and the
+long channels make the small inverters too weak for it. These sizes therefore miss the
+specification, and signoff/pending lists the miss. The rings were trial decks, not the committed
+ring benches, which come later.
+
+The order of the NOR's pmos stack matters. succ drives the pmos next to go, so the reverse path is
+as fast as the stack allows. pred_bar drives the middle one.
+
+## Layout
+
+| cell | sites | size | area |
+|---|---|---|---|
+| jw_gasp64_e | 25 | 12.00 x 3.36 um | 40.32 um2 |
+| jw_gasp64_f | 29 | 13.92 x 3.36 um | 46.77 um2 |
+
+The cells use Metal1 and GatPoly only. Each signal pin holds a spot where the router can land a
+Via1 from a Metal2 track. jw_gasp64_f is four sites wider because its clear needs an inverter and a
+pmos more. Both cells pass the kit's DRC and LVS, abutment, the LEF check and the routed block in
+`signoff run signoff/jetway.toml`. The kit has no GasP cell, so no kit area stands beside them.
