@@ -65,13 +65,14 @@ never committed.
 
 ## Times
 
-These are the stage times that `.ci/run` printed on a clean clone of commit 584554a, with an empty
-HOME, held to two cores by `taskset -c 0,1`. The whole run took 86 s. The limit is 60 minutes.
+These are the stage times that `.ci/run` printed on a clean clone of commit 1dd6893, with an empty
+HOME, held to two cores by `taskset -c 0,1`. The whole run took 149 s. The limit is 60 minutes.
 
 | stage | time |
 |---|---|
-| setup | 11 s |
-| tests | 12 s |
-| build | 4 s |
-| block | 4 s |
-| signoff | 55 s |
+| setup | 14 s |
+| tests | 25 s |
+| build | 6 s |
+| block | 9 s |
+| signoff | 91 s |
+| loops | 3 s |
