@@ -16,6 +16,7 @@ LANE_PITCH = r.snap(r.M1_a + r.M1_b)
 POLY_PAD = r.snap(r.Cnt_a + 2 * r.Cnt_d)
 CAP = r.snap(HALF_CUT + r.M1_c1)                   # Metal1 beyond a contact's centre along a line
 CUT_LANE = r.snap(CAP + r.M1_b + r.M1_a / 2)       # a contact capped along y to the next line
+BESIDE = r.snap(2 * HALF_CUT + r.M1_b)             # a contact column to the nearest contact beside it
 SUPPLY = ("VSS", "VDD")
 
 
@@ -33,6 +34,7 @@ class Gate:
     w: float
     l: float = r.L_MIN
     name: str = ""
+    pads: bool = False   # a poly contact on the gate line in the lanes, level with its neighbours' Metal1
 
 
 @dataclasses.dataclass
@@ -52,6 +54,13 @@ def _distance(a, b, region):
     node, gate = (a, b) if isinstance(a, Node) else (b, a)
     if not _contacted(node):
         return r.snap(gate.l / 2 + r.Gat_b / 2)
+    if gate.pads:
+        # the pad's Metal1 keeps M1.b to the column's Metal1 however short the channel
+        return max(BESIDE, _contact_distance(node, gate, region))
+    return _contact_distance(node, gate, region)
+
+
+def _contact_distance(node, gate, region):
     if region[id(node)] > gate.w + 1e-9:
         # a taller contact region beside a narrow gate: its step keeps Gat.d from the end cap
         return r.snap(CUT_REGION + r.Gat_d + gate.l / 2)

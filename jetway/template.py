@@ -232,28 +232,28 @@ KEEPER_L = 0.35
 
 # device widths of the 6/4 stage in um, (N, P) for an inverter
 GASP64_WIDTH = {
-    "I1": (0.15, 0.22),
-    "NOR": (0.30, 1.20),
-    "I2": (0.30, 0.45),
-    "I3": (0.60, 0.90),
+    "I1": (0.40, 0.45),
+    "NOR": (0.15, 1.20),
+    "I2": (0.70, 0.80),
+    "I3": (0.70, 1.40),
     "I4": (0.15, 0.22),
     "KI": (0.15, 0.22),
     "P": 0.80,
-    "D": 0.40,
+    "D": 0.70,
     "MC": 0.30,
     "MCI": (0.15, 0.22),
     "MCP": 0.45,
 }
 
-# channel lengths of the 6/4 stage's logic in um, longer than the least so that each gate's delay
-# comes near one FO3 of jw_inv_1
+# channel lengths of the 6/4 stage's logic in um; all at the least, because the drawn wiring on each
+# inner net already brings each gate's delay near one FO3 of jw_inv_1
 GASP64_LENGTH = {
-    "I1": 0.25,
-    "NOR": 0.15,
-    "I2": 0.25,
-    "I3": 0.16,
-    "I4": 0.25,
-    "KI": 0.20,
+    "I1": r.L_MIN,
+    "NOR": r.L_MIN,
+    "I2": r.L_MIN,
+    "I3": r.L_MIN,
+    "I4": r.L_MIN,
+    "KI": r.L_MIN,
     "P": r.L_MIN,
     "D": r.L_MIN,
     "MC": r.L_MIN,

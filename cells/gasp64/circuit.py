@@ -47,7 +47,7 @@ def stage(form):
 
 
 # drawn widths in sites; the layout refuses to build when it draws another
-SITES = {"e": 25, "f": 29}
+SITES = {"e": 25, "f": 28}
 
 CELLS = {
     f"jw_gasp64_{form}": Circuit(

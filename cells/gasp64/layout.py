@@ -2,8 +2,8 @@
 
 from jetway import rules as r
 from jetway.draw import Cell
-from jetway.strips import (CAP, CUT_LANE, HALF_CUT, LANE_PITCH, POLY_PAD, Column as C, Gate as G, Node as N, Plan, hline,
-                           poly_contact, vline)
+from jetway.strips import (BESIDE, CAP, CUT_LANE, HALF_CUT, LANE_PITCH, POLY_PAD, Column as C, Gate as G, Node as N,
+                           Plan, hline, poly_contact, vline)
 from jetway.template import T
 
 from .circuit import CELLS
@@ -11,7 +11,6 @@ from .circuit import CELLS
 HW = r.snap(r.M1_a / 2)
 HP = r.snap(POLY_PAD / 2)
 HL = r.snap(r.L_MIN / 2)
-BESIDE = r.snap(2 * HALF_CUT + r.M1_b)   # a contact column to the nearest contact beside it, both capped along y
 
 
 def nor_stack(c):
@@ -28,15 +27,15 @@ def nor_stack(c):
 
 
 def columns(c, form):
-    def g(device, name=None, fingers=1):
+    def g(device, name=None, fingers=1, pads=False):
         d = c.device(device)
-        return G(d.g, r.snap(d.w / fingers), d.l, name or device)
+        return G(d.g, r.snap(d.w / fingers), d.l, name or device, pads)
 
     (n1, p1), (n2, p2), (n3, p3) = nor_stack(c)
     return [
         # I1 and the pred drivers
         C(N("pred_bar", "I1.dn"), N("pred_bar", "I1.dp")),
-        C(g("MI1N", "I1"), g("MI1P", "I1.p")),
+        C(g("MI1N", "I1", pads=True), g("MI1P", "I1.p", pads=True)),
         C(N("VSS"), N("VDD", cuts=1)),
         C(g("MD")),
         C(N("pred", "MD.d"), N("pred", "MKH.d")),
@@ -62,23 +61,24 @@ def columns(c, form):
         C(N("VSS"), N("VDD", cuts=1)),
     ]) + [
         # the NOR
-        C(g(n1.name, "NOR.1"), g(p1.name, "NOR.1p")),
+        C(g(n1.name, "NOR.1", pads=True), g(p1.name, "NOR.1p")),
         C(N("go", "NOR.d1"), N(p1.d, cuts=-1)),
         C(g(n2.name, "NOR.2"), g(p2.name, "NOR.2p")),
         C(N("VSS"), N(p2.d, cuts=-1)),
         C(g(n3.name, "NOR.3"), g(p3.name, "NOR.3p")),
         C(N("go", "NOR.d2", cuts=1), N("go", "NOR.dp", cuts=1)),
-        # I2
+        # I2 in two fingers
         C(N("VSS"), N("VDD", cuts=1)),
-        C(g("MI2N", "I2"), g("MI2P", "I2.p")),
+        C(g("MI2N", "I2", 2, pads=True), g("MI2P", "I2.p", 2, pads=True)),
         C(N("go_bar", "I2.dn", cuts=1), N("go_bar", "I2.dp", cuts=1)),
+        C(g("MI2N", "I2.2", 2), g("MI2P", "I2.2p", 2)),
         # I3 in two fingers, I4
         C(N("VSS"), N("VDD", cuts=1)),
         C(g("MI3N", "I3.1", 2), g("MI3P", "I3.1p", 2)),
         C(N("fire", "I3.dn", cuts=1), N("fire", "I3.dp", cuts=1)),
         C(g("MI3N", "I3.2", 2), g("MI3P", "I3.2p", 2)),
         C(N("VSS"), N("VDD", cuts=1)),
-        C(g("MI4N", "I4"), g("MI4P", "I4.p")),
+        C(g("MI4N", "I4", pads=True), g("MI4P", "I4.p", pads=True)),
         C(N("fire_bar", "I4.dn", cuts=1), N("fire_bar", "I4.dp", cuts=1)),
         # the succ drivers and KI
         C(N("VSS")),
@@ -89,7 +89,7 @@ def columns(c, form):
         C(None, g("MP")),
         C(N("succ", "MKL.d"), N("succ", "MP.d")),
         C(N("VSS"), N("VDD", cuts=1)),
-        C(g("MKIN", "KI"), g("MKIP", "KI.p")),
+        C(g("MKIN", "KI", pads=True), g("MKIP", "KI.p", pads=True)),
         C(N("succ_bar", "KI.dn"), N("succ_bar", "KI.dp")),
     ]
 
@@ -210,6 +210,10 @@ def route(cell, plan, form):
     w.stub("NOR.dp", y_go)
     w.gate_to("I2", y_go)
     w.pc(x("I2"), y_go, "y")
+    # join I2's fingers between the rows
+    w.polyh(y_pb, x("I2"), x("I2.2"))
+    w.gate_to("I2", y_pb)
+    w.gate_to("I2.2", y_pb)
     w.stub("NOR.d1", y_low)
     w.stub("NOR.d2", y_low)
     w.m1h(y_low, x("NOR.d1"), x("I2"))
@@ -225,6 +229,8 @@ def route(cell, plan, form):
     w.polyh(y_bridge, r.snap(x(first) - HL), x("NOR.1"))
     w.gate_to("NOR.1", y_bridge)
     w.pc(xm, y_low)
+    # fill the pad's gap to NOR.1's poly, which is under Gat.b whenever the channel is short
+    hline(cell, "GatPoly", y_low, xm, x("NOR.1"), POLY_PAD)
     w.pin("mc", xm, y_low)
     hline(cell, "Metal1", y_low, r.snap(x(left) + HALF_CUT + r.M1_b), r.snap(x("NOR.d1") - HALF_CUT - r.M1_b))
 
@@ -252,7 +258,11 @@ def route(cell, plan, form):
     w.m1v(x("I4"), y_gbt, y_top)
     w.gate_to("I4", y_gbt)
     w.pc(x("I4"), y_gbt, "y")
-    w.pin("fire", site_near(x("I4")), y_top)
+    # the fire pin on the site nearest I4 whose pad keeps M1.b to I4's pmos drain; the top lane as tall as
+    # the pad from I3 to I4, so that the pad leaves no notch wherever it lands
+    hline(cell, "Metal1", y_top, x("I3.dp"), x("I4"), T.via1_pad[1])
+    room = r.snap(x("I4.dp") - HALF_CUT - r.M1_b - T.via1_pad[0] / 2)
+    w.pin("fire", min((s for s in sites if s <= room), key=lambda s: (abs(s - x("I4")), s)), y_top)
 
     # go_bar: I2's drains to I3's first gate; the two gates joined on poly
     x31 = min(x("I3.1"), r.snap(x("I3.dn") - BESIDE))
@@ -281,9 +291,12 @@ def route(cell, plan, form):
     # fire_bar: I4's drains to a jumper beside them, on to MP's gate over the keepers
     xj = max(x("I4.dn"), r.snap(x("I4") + 2 * HP + r.Gat_b), r.snap(x("I4") + w.gate("I4").l / 2 + r.Gat_b + HP))
     y_fb = y_go
+    # strap the drains to the jumper, which a short I4 leaves right of the drain column
     w.stub("I4.dn", y_low)
+    w.m1h(y_low, x("I4.dn"), xj)
     w.pc(xj, y_low, "y")
     w.stub("I4.dp", y_fb)
+    w.m1h(y_fb, x("I4.dp"), xj)
     w.pc(xj, y_fb, "y")
     w.polyv(xj, y_low, y_fb)
     w.polyh(y_fb, xj, r.snap(x("MP") + HL))
