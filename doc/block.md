@@ -39,15 +39,14 @@ You build the block with `make block`. The flow runs these steps.
 
 | figure | value |
 |---|---|
-| die | 116.16 x 33.6 um |
-| core | 112.32 x 26.88 um, 8 rows of 234 sites |
+| die | 115.2 x 33.6 um |
+| core | 111.36 x 26.88 um, 8 rows of 232 sites |
 | jw_inv_1 | 132 |
 | jw_gasp64_e, jw_gasp64_f | 10, 10 |
 | jw_tap | 46 |
-| jw_fill_4, jw_fill_2, jw_fill_1 | 182, 39, 38 |
-| instances | 457 |
+| jw_fill_4, jw_fill_2, jw_fill_1 | 181, 38, 38 |
+| instances | 455 |
 | widest gap between taps | 35.52 um |
 | routed check | pass: DRC clean, LVS matches |
 
-These figures come from `make block` and `signoff run signoff/jetway.toml` on the landing that adds the
-rings, 2026-12-22.
+These figures come from `make block` and `signoff run signoff/jetway.toml` at commit 3367946.

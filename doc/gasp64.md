@@ -70,30 +70,48 @@ specification allows 20% on each latency and 4 to 6 FO3 for the pulse.
 
 The loads are fixed at the two ends of the loops. fire carries at most 5 fF outside the cell, one
 fire amplifier or two latches. A state wire carries the pins of its two stages and at most 10 fF of
-routed wire. Inside the loops the gates are small, and several of them drive more than three times
-their own input. Minimum-width devices switch faster per unit of load than jw_inv_1, so the inverters
-I1, I2, I4 and KI have channels longer than the least. The widths and lengths are in
-jetway/template.py (GASP64_WIDTH and GASP64_LENGTH).
+routed wire. Inside the cell the drawn wiring adds 1 to 3.4 fF to each inner net, more than most gate
+inputs. So the inner gates are sized for their wiring as much as for the next gate, and every channel
+is at the least length. The widths are in jetway/template.py (GASP64_WIDTH).
 
-The sizes were chosen with ten-stage rings of the schematic netlists at tt. There the forward
-latency came to 5.6 FO3, the reverse latency to 3.9 FO3 and the fire pulse to 4.2 FO3. The same
-rings on the extracted netlists at tt give 9.5 FO3 forward, 6.95 FO3 reverse and about 7.5 FO3 of
-pulse. Extraction adds 1 to 3.4 fF of wiring to each inner net, more than most gate inputs, and the
-long channels make the small inverters too weak for it. These sizes therefore miss the
-specification, and signoff/pending lists the miss. The rings were trial decks, not the committed
-ring benches, which come later.
+| gate | N width | P width |
+|---|---|---|
+| I1 | 0.40 um | 0.45 um |
+| N | 0.15 um each | 1.20 um each, three in series |
+| I2 | 0.70 um, two fingers | 0.80 um, two fingers |
+| I3 | 0.70 um, two fingers | 1.40 um, two fingers |
+| I4 | 0.15 um | 0.22 um |
+| P | | 0.80 um |
+| D | 0.70 um | |
+| KI | 0.15 um | 0.22 um |
 
 The order of the NOR's pmos stack matters. succ drives the pmos next to go, so the reverse path is
 as fast as the stack allows. pred_bar drives the middle one.
+
+The sizes were found with trial decks of the two ten-stage rings on the extracted netlists. Each fire
+was loaded with 5 fF, and a second run put 10 fF on one state wire. The trial decks are not in the
+repository. The committed ring benches come later, and until then the latency rows stand in
+signoff/pending.
+
+| ring | corner | latency a stage | fire pulse | with 10 fF on one wire |
+|---|---|---|---|---|
+| one full stage: forward | tt | 6.17 FO3 | 4.73 FO3 | 6.28 FO3, pulse 5.10 FO3 |
+| one full stage: forward | ss | 6.37 FO3 | 4.93 FO3 | 6.48 FO3, pulse 5.33 FO3 |
+| one empty stage: reverse | tt | 4.35 FO3 | 5.11 FO3 | 4.41 FO3, pulse 5.50 FO3 |
+| one empty stage: reverse | ss | 4.44 FO3 | 5.34 FO3 | 4.51 FO3, pulse 5.75 FO3 |
+
+These figures come from `signoff sim` of the trial decks at commit 3367946, each with its own FO3.
+All lie inside the specification. The reverse latency lies above its aim of 4 FO3. A wider NOR
+pull-up would bring it down.
 
 ## Layout
 
 | cell | sites | size | area |
 |---|---|---|---|
 | jw_gasp64_e | 25 | 12.00 x 3.36 um | 40.32 um2 |
-| jw_gasp64_f | 29 | 13.92 x 3.36 um | 46.77 um2 |
+| jw_gasp64_f | 28 | 13.44 x 3.36 um | 45.16 um2 |
 
 The cells use Metal1 and GatPoly only. Each signal pin holds a spot where the router can land a
-Via1 from a Metal2 track. jw_gasp64_f is four sites wider because its clear needs an inverter and a
+Via1 from a Metal2 track. jw_gasp64_f is three sites wider because its clear needs an inverter and a
 pmos more. Both cells pass the kit's DRC and LVS, abutment, the LEF check and the routed block in
 `signoff run signoff/jetway.toml`. The kit has no GasP cell, so no kit area stands beside them.
