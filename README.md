@@ -65,14 +65,14 @@ never committed.
 
 ## Times
 
-These are the stage times that `.ci/run` printed on a clean clone of commit 1dd6893, with an empty
-HOME, held to two cores by `taskset -c 0,1`. The whole run took 149 s. The limit is 60 minutes.
+These are the stage times that `.ci/run` printed on a clean clone of commit 6499f62, with an empty
+HOME, held to two cores by `taskset -c 0,1`. The whole run took 129 s. The limit is 60 minutes.
 
 | stage | time |
 |---|---|
-| setup | 14 s |
-| tests | 25 s |
+| setup | 13 s |
+| tests | 22 s |
 | build | 6 s |
 | block | 9 s |
-| signoff | 91 s |
+| signoff | 76 s |
 | loops | 3 s |
