@@ -33,11 +33,11 @@ def build(name="jw_inv_1"):
     # Sources to the rails.
     cell.box("Metal1", ns[0], 0, ns[2], ns[3])
     cell.box("Metal1", ps[0], ps[1], ps[2], T.row_h)
-    # Pins: A spans tracks 2 to 6 on the first Metal2 track; Y joins both drains.
+    # draw the pins: A on tracks 2 and 3, Y over both drains
     half = r.snap(T.pin_w / 2)
     pad = r.snap(T.via1_pad[1] / 2)
     cell.pin_box("A", "Metal1", r.snap(xa - half), r.snap(T.track_y[1] - pad), r.snap(xa + half),
-                 r.snap(T.track_y[5] + pad), label_at=(xa, ya))
+                 max(r.snap(T.track_y[2] + pad), m_a[3]), label_at=(xa, ya))
     cell.pin_box("Y", "Metal1", nd[0], nd[1], nd[2], pd[3], label_at=(r.snap((nd[0] + nd[2]) / 2), T.track_y[3]))
     assert abs(x_y - xd) < T.site_w / 2
     return cell
