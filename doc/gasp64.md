@@ -95,14 +95,16 @@ signoff/pending.
 
 | ring | corner | latency a stage | fire pulse | with 10 fF on one wire |
 |---|---|---|---|---|
-| one full stage: forward | tt | 6.17 FO3 | 4.73 FO3 | 6.28 FO3, pulse 5.10 FO3 |
-| one full stage: forward | ss | 6.37 FO3 | 4.93 FO3 | 6.48 FO3, pulse 5.33 FO3 |
-| one empty stage: reverse | tt | 4.35 FO3 | 5.11 FO3 | 4.41 FO3, pulse 5.50 FO3 |
-| one empty stage: reverse | ss | 4.44 FO3 | 5.34 FO3 | 4.51 FO3, pulse 5.75 FO3 |
+| one full stage: forward | tt | 6.49 FO3 | 4.98 FO3 | 6.60 FO3, pulse 5.36 FO3 |
+| one full stage: forward | ss | 6.75 FO3 | 5.22 FO3 | 6.86 FO3, pulse 5.64 FO3 |
+| one empty stage: reverse | tt | 4.57 FO3 | 5.38 FO3 | 4.64 FO3, pulse 5.78 FO3 |
+| one empty stage: reverse | ss | 4.71 FO3 | 5.65 FO3 | 4.78 FO3, pulse 6.09 FO3 |
 
-These figures come from `signoff sim` of the trial decks at commit 3367946, each with its own FO3.
-All lie inside the specification. The reverse latency lies above its aim of 4 FO3. A wider NOR
-pull-up would bring it down.
+These figures come from `signoff sim` of the trial decks at commit 2125b84, each with its own FO3.
+Every figure that a row of the specification bounds lies inside it. The margins are thin. The
+reverse latency at ss lies 0.09 FO3 under its limit of 4.8. The fire pulse with 10 fF on one wire
+at ss passes 6 FO3, but the specification bounds the pulse only on unloaded wires. A wider NOR
+pull-up would shorten the reverse path and the pulse.
 
 ## Layout
 

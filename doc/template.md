@@ -61,13 +61,13 @@ extracted netlist. Two stages ahead of the measured one shape its input edge.
 
 | corner | jw_inv_1 FO3 | sg13g2_inv_1 FO3 | ratio |
 |---|---|---|---|
-| tt (1.20 V, 25 C) | 54.3 ps | 51.7 ps | 1.049 |
-| ss (1.08 V, 125 C) | 85.9 ps | 81.8 ps | 1.050 |
+| tt (1.20 V, 25 C) | 51.5 ps | 51.7 ps | 0.995 |
+| ss (1.08 V, 125 C) | 81.4 ps | 81.8 ps | 0.994 |
 
-These figures come from the fo3 bench in `signoff run signoff/jetway.toml` at commit de4866d. The
-stretch row inv_fo3_vs_kit asks for a ratio of at most 1.0, so it is a listed miss. The extracted
-netlists show 0.57 fF of wiring on the A pin of jw_inv_1 against 0.36 fF on sg13g2_inv_1. That
-would account for most of the gap, but no change has yet been tried to confirm it.
+These figures come from the fo3 bench in `signoff run signoff/jetway.toml` at commit 2125b84,
+after the A pin of jw_inv_1 was cut to tracks 2 and 3. With A on tracks 2 to 6 the same
+bench gave 54.3 ps and 85.9 ps, ratios 1.049 and 1.050, at commit de4866d. The shorter pin carries
+less wiring. The stretch row inv_fo3_vs_kit asks for a ratio of at most 1.0, and it is now met.
 
 FO3 is a figure that `signoff` does not simulate again, so tests/test_fo3.py compares it once with a
 second estimate. It takes sg13g2_inv_1's delay from the kit's own Liberty, at the input slew that the
