@@ -65,14 +65,14 @@ never committed.
 
 ## Times
 
-These are the stage times that `.ci/run` printed on a clean clone of commit 6499f62, with an empty
-HOME, held to two cores by `taskset -c 0,1`. The whole run took 129 s. The limit is 60 minutes.
+These are the stage times that `.ci/run` printed on a clean clone of commit c6f85ce, with an empty
+HOME, held to two cores by `taskset -c 0,1`. The whole run took 104 s. The limit is 60 minutes.
 
 | stage | time |
 |---|---|
-| setup | 13 s |
-| tests | 22 s |
-| build | 6 s |
-| block | 9 s |
-| signoff | 76 s |
-| loops | 3 s |
+| setup | 11 s |
+| tests | 18 s |
+| build | 5 s |
+| block | 5 s |
+| signoff | 61 s |
+| loops | 4 s |
