@@ -22,10 +22,6 @@ EDGE_ROWS = 1              # die edge to core, top and bottom: room for the pins
 LEAST_CORE_SITES = 180     # 86.4 um: wide enough for taps inside the rows
 
 
-def circuits():
-    return {name: c for name, c in build.all_circuits().items()}
-
-
 def instances():
     """(instance, cell, {pin: net}) of every part, in order."""
     return [item for part in PARTS for item in part.instances()]
@@ -56,7 +52,7 @@ def verilog():
 
 def cdl():
     inputs, outputs = ports()
-    known = circuits()
+    known = build.circuits()
     info = " ".join([f"{p}:I" for p in inputs] + [f"{p}:O" for p in outputs] + ["VDD:B", "VSS:B"])
     lines = header("*") + ["* The cells' subcircuits are in their own CDL.",
                            f".SUBCKT {DESIGN} {' '.join(inputs + outputs)} VDD VSS", f"*.PININFO {info}"]
@@ -68,7 +64,7 @@ def cdl():
 
 def core_sites():
     """Core width in sites: the cells' sites at the stated density over the rows."""
-    known = circuits()
+    known = build.circuits()
     sites = sum(known[cell].sites for _, cell, _ in instances())
     return max(LEAST_CORE_SITES, math.ceil(sites / DENSITY / ROWS))
 

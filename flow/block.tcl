@@ -10,6 +10,16 @@ proc step {text} {
     puts "block: $text"
 }
 
+proc routing_layers {tech} {
+    set found {}
+    foreach layer [$tech getLayers] {
+        if {[$layer getType] eq "ROUTING"} {
+            lappend found $layer
+        }
+    }
+    return $found
+}
+
 proc um {dbu} {
     return [expr {double($dbu) / [[ord::get_db_block] getDbUnitsPerMicron]}]
 }
@@ -32,10 +42,7 @@ set horizontal_pitch 0
 set horizontal_offset 0
 set vertical_pitch 0
 set vertical_offset 0
-foreach layer [$tech getLayers] {
-    if {[$layer getType] ne "ROUTING"} {
-        continue
-    }
+foreach layer [routing_layers $tech] {
     if {[$layer getDirection] eq "HORIZONTAL"} {
         set horizontal_pitch [$layer getPitch]
         set horizontal_offset [$layer getOffset]
@@ -48,10 +55,7 @@ foreach row [[ord::get_db_block] getRows] {
     set site [$row getSite]
     lassign [$row getOrigin] x y
     set off_grid [expr {$x % [$site getWidth] != 0}]
-    foreach layer [$tech getLayers] {
-        if {[$layer getType] ne "ROUTING"} {
-            continue
-        }
+    foreach layer [routing_layers $tech] {
         if {[$layer getDirection] eq "HORIZONTAL"} {
             set from_track [expr {$y - [$layer getOffset]}]
         } else {
@@ -66,10 +70,7 @@ foreach row [[ord::get_db_block] getRows] {
 step "[llength [[ord::get_db_block] getRows]] rows of [[lindex [[ord::get_db_block] getRows] 0] getSiteCount] sites"
 
 # make the tracks that the technology LEF states
-foreach layer [$tech getLayers] {
-    if {[$layer getType] ne "ROUTING"} {
-        continue
-    }
+foreach layer [routing_layers $tech] {
     if {[$layer getDirection] eq "HORIZONTAL"} {
         set y_pitch [$layer getPitch]
         set y_offset [$layer getOffset]

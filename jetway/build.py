@@ -19,17 +19,19 @@ def family_of(cell):
     raise KeyError(f"no family holds the cell {cell}")
 
 
-def cells():
-    """Every cell of the library, family by family."""
-    return [name for family in FAMILIES for name in importlib.import_module(f"cells.{family}.circuit").CELLS]
 
 
-def all_circuits():
-    """Every cell's Circuit, by name, including families not yet drawn."""
+def circuits():
+    """Every cell's Circuit, by name."""
     found = {}
-    for family in sorted(p.name for p in (ROOT / "cells").iterdir() if (p / "circuit.py").exists()):
+    for family in FAMILIES:
         found.update(importlib.import_module(f"cells.{family}.circuit").CELLS)
     return found
+
+
+def cells():
+    """Every cell of the library, family by family."""
+    return list(circuits())
 
 
 def build(view, cell):
