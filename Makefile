@@ -3,9 +3,11 @@
 PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,$(if $(PYTHON_EXE),$(PYTHON_EXE),python3))
 export PYTHONHASHSEED = 0
 CELLS := $(shell $(PYTHON) -m jetway.build cells)
+LOGIC_CELLS := $(shell $(PYTHON) -m jetway.build logic)
+CORNERS := tt ss
 
-.PHONY: all gds cdl lef verilog tech spec block views test signoff clean
-all: gds cdl lef verilog tech spec block
+.PHONY: all gds cdl lef verilog tech spec lib extract block views test signoff clean
+all: gds cdl lef lib verilog tech spec block
 
 gds: $(addprefix gds-,$(CELLS))
 cdl: $(addprefix cdl-,$(CELLS))
@@ -18,8 +20,15 @@ cdl-%:
 	$(PYTHON) -m jetway.build cdl $*
 lef-%: gds-%
 	$(PYTHON) -m jetway.build lef $*
-v-%:
+v-%: lib
 	$(PYTHON) -m jetway.build v $*
+
+# extracted netlists of the cells with logic, then Liberty at each corner from them
+extract: $(addprefix gds-,$(LOGIC_CELLS))
+	signoff extract signoff/jetway.toml $(LOGIC_CELLS)
+
+lib: extract
+	$(PYTHON) -m jetway.char $(CORNERS)
 
 tech:
 	$(PYTHON) -m jetway.techlef build/tech/jw_tech.lef

@@ -5,11 +5,15 @@ import pathlib
 import sys
 
 from . import abstract, circuit
+from .char import grids, specify
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 FAMILIES = ["inv", "tap", "fill", "gasp64"]
 OUT = {"gds": "build/gds/{cell}.gds", "cdl": "build/cdl/{cell}.cdl", "lef": "build/lef/{cell}.lef",
        "v": "build/verilog/{cell}.v"}
+
+# the Liberty whose tables give the Verilog delays
+SPECIFY_LIBERTY = f"build/lib/jw_stage_{grids.SPECIFY_CORNER}.lib"
 
 
 def family_of(cell):
@@ -45,7 +49,11 @@ def build(view, cell):
     elif view == "cdl":
         out.write_text(circuit.cdl(c, generator))
     elif view == "v":
-        out.write_text(circuit.verilog(c, generator))
+        liberty = ROOT / SPECIFY_LIBERTY
+        if c.function and not liberty.exists():
+            raise FileNotFoundError(f"{liberty} is not built: the Verilog delays come from it")
+        paths = specify.paths(liberty, c) if c.function else None
+        out.write_text(circuit.verilog(c, f"{generator}, delays from {SPECIFY_LIBERTY}" if paths else generator, paths))
     elif view == "lef":
         gds = ROOT / OUT["gds"].format(cell=cell)
         if not gds.exists():
@@ -57,7 +65,9 @@ def build(view, cell):
 if __name__ == "__main__":
     if len(sys.argv) == 2 and sys.argv[1] == "cells":
         print(" ".join(cells()))
+    elif len(sys.argv) == 2 and sys.argv[1] == "logic":
+        print(" ".join(name for name, c in circuits().items() if c.function))
     elif len(sys.argv) == 3 and sys.argv[1] in OUT:
         build(sys.argv[1], sys.argv[2])
     else:
-        sys.exit(f"usage: python -m jetway.build {{{'|'.join(OUT)}}} CELL, or: python -m jetway.build cells")
+        sys.exit(f"usage: python -m jetway.build {{{'|'.join(OUT)}}} CELL, or: python -m jetway.build cells|logic")

@@ -8,7 +8,7 @@ from . import rules as r
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SCANNED = ("jetway", "cells")
-EXEMPT = ("jetway/rules.py", "jetway/template.py")
+EXEMPT = ("jetway/rules.py", "jetway/template.py", "jetway/char/grids.py")
 TOLERANCE = r.DBU / 1000
 
 

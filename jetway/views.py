@@ -13,6 +13,9 @@ def main():
     (ROOT / "lef").mkdir(exist_ok=True)
     shutil.copyfile(ROOT / "build/tech/jw_tech.lef", ROOT / "lef/jw_tech.lef")
     shutil.copyfile(ROOT / "build/doc/spec.md", ROOT / "doc/spec.md")
+    (ROOT / "lib").mkdir(exist_ok=True)
+    for liberty in sorted((ROOT / "build/lib").glob("jw_stage_*.lib")):
+        shutil.copyfile(liberty, ROOT / "lib" / liberty.name)
 
 
 if __name__ == "__main__":

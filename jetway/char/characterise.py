@@ -1,0 +1,214 @@
+"""Characterisation of the library at one corner."""
+
+import dataclasses
+import pathlib
+
+from . import decks, grids, logic, sim
+from .sim import CharacterisationError
+
+FIGHT_A = grids.FIGHT_A
+SETTLED = grids.SETTLED
+
+
+@dataclasses.dataclass
+class Arc:
+    related: str
+    output: str
+    sense: str
+    side: dict
+    slews: tuple
+    loads: tuple
+    # tables by kind (cell_rise, cell_fall, rise_transition, fall_transition, rise_power, fall_power), ns and pJ
+    tables: dict = dataclasses.field(default_factory=dict)
+
+
+@dataclasses.dataclass
+class Pin:
+    name: str
+    direction: str
+    rise_pf: float = 0.0
+    fall_pf: float = 0.0
+    function: str = ""
+    max_capacitance_pf: float = 0.0
+
+
+@dataclasses.dataclass
+class Cell:
+    name: str
+    area: float
+    pins: list
+    arcs: list
+    leakage: list            # (state, nW)
+    what: str = ""
+
+
+def slowest(candidates):
+    """Of (state, figures) at one point, the one with the greatest delay; figures["delay"] in ns."""
+    if not candidates:
+        raise CharacterisationError("no side state to pick the slowest from")
+    return max(candidates, key=lambda candidate: candidate[1]["delay"])
+
+
+def energy(values, e, k, point, vdd, output_edge):
+    """Energy of one edge in pJ: the supply's charge over the window, less its static current
+    before the output's 50% crossing and after it, less the load's CV2 where the output rises."""
+    start = decks.START_NS * decks.NS
+    end = point.end * decks.NS
+    crossing = start + (point.ramp / 2) * decks.NS + values[f"d{e}_{k}"]
+    charge = -values[f"q{e}_{k}"]
+    before, after = -values[f"a{e}_{k}"], -values[f"b{e}_{k}"]
+    if not start < crossing < end:
+        raise CharacterisationError(f"output crossing at {crossing:.4g} s lies outside its window")
+    joules = vdd * (charge - before * (crossing - start) - after * (end - crossing))
+    if output_edge == "rise":
+        joules -= point.load_pf * decks.PF * vdd * vdd
+    return joules / decks.PF
+
+
+def point_figures(values, k, point, vdd, sense, deck):
+    """Delay, slew and energy of the two output edges at one point, by output edge."""
+    figures = {}
+    for e, output_edge in enumerate(decks.edges(sense), 1):
+        settled = values[f"v{e}_{k}"] / vdd
+        target = 1 if output_edge == "rise" else 0
+        if abs(settled - target) > SETTLED:
+            raise CharacterisationError(f"{deck}: point {k}: the output ends at {settled:.3f} of the swing, "
+                                        f"not settled {output_edge}")
+        delay = values[f"d{e}_{k}"] / decks.NS
+        slew = values[f"s{e}_{k}"] / decks.NS
+        if delay <= 0 or slew <= 0:
+            raise CharacterisationError(f"{deck}: point {k}: delay {delay} ns and slew {slew} ns must be positive")
+        figures[output_edge] = {"delay": delay, "slew": slew,
+                                "energy": energy(values, e, k, point, vdd, output_edge)}
+    return figures
+
+
+def _cell_name_pins(circuit):
+    pins = [Pin(name, "input") for name in circuit.inputs]
+    pins += [Pin(name, "inout") for name in circuit.inouts]
+    pins += [Pin(name, "output", function=logic.liberty(circuit.function[name])) for name in circuit.outputs]
+    return pins
+
+
+class Library:
+    """One corner's characterisation of listed cells."""
+
+    def __init__(self, corner, circuits, areas, netlists, folder):
+        self.corner = corner
+        self.circuits = circuits
+        self.areas = areas
+        self.netlists = netlists
+        self.folder = pathlib.Path(folder)
+
+    def _deck(self, cell, name, text):
+        path = self.folder / cell / name / f"{name}.sp"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        return path
+
+    def plan(self, cell):
+        """The jobs of one cell, with what reads each result."""
+        circuit = self.circuits[cell]
+        jobs = []
+        if not circuit.function:
+            return jobs
+        netlist = self.netlists[cell]
+        ports = sim.subcircuit_ports(netlist, cell)
+        signals = list(circuit.inputs) + list(circuit.inouts)
+        for output, expression in circuit.function.items():
+            loads = grids.loads(cell, output)
+            for load in loads:
+                grids.refuse_load(cell, output, load)
+            points = [decks.Point(slew, load) for slew in grids.SLEWS_NS for load in loads]
+            for related in logic.variables(expression):
+                sense = logic.sense(expression, related)
+                for n, side in enumerate(logic.side_states(expression, related)):
+                    text, names = decks.arc(cell, ports, netlist, self.corner, related, output, side, sense, points)
+                    deck = self._deck(cell, f"arc_{related}_{output}_{n}", text)
+                    jobs.append(("arc", (output, related, sense, side, points), deck, names))
+
+        # pin capacitance with the cell's drivers off
+        output_loads = {output: grids.loads(cell, output)[1] for output in circuit.outputs}
+        for pin in signals:
+            side = {}
+            for expression in circuit.function.values():
+                if pin in logic.variables(expression):
+                    side = logic.quiet_state(expression, pin, circuit.inputs) or logic.side_states(expression, pin)[0]
+            for name in signals:
+                if name != pin and name not in side:
+                    side[name] = 0
+            point = decks.Point(grids.CAPACITANCE_SLEW_NS, min(output_loads.values()))
+            text, names = decks.capacitance(cell, ports, netlist, self.corner, pin, side, output_loads, point)
+            jobs.append(("capacitance", (pin, point), self._deck(cell, f"capacitance_{pin}", text), names))
+
+        # supply current in every state at rest
+        states = logic.states(signals)
+        text, names = decks.leakage(cell, ports, netlist, self.corner, signals, states, signals)
+        jobs.append(("leakage", (states, signals, list(circuit.inouts)), self._deck(cell, "leakage", text), names))
+        return jobs
+
+    def read(self, cell, jobs, results):
+        """A Cell from the results of its jobs."""
+        circuit = self.circuits[cell]
+        vdd = self.corner["vdd"]
+        pins = {pin.name: pin for pin in _cell_name_pins(circuit)}
+        for output in circuit.outputs:
+            pins[output].max_capacitance_pf = grids.max_capacitance(cell, output)
+        arcs = {}
+        leakage = []
+        for (kind, meta, deck, names), values in zip(jobs, results):
+            if kind == "arc":
+                output, related, sense, side, points = meta
+                figures = [point_figures(values, k, point, vdd, sense, deck) for k, point in enumerate(points)]
+                arcs.setdefault((related, output), []).append((side, sense, points, figures))
+            elif kind == "capacitance":
+                pin, point = meta
+                rise = -values["q1"] / vdd / decks.PF
+                fall = values["q2"] / vdd / decks.PF
+                if rise <= 0 or fall <= 0:
+                    raise CharacterisationError(f"{deck}: charge into {pin} is {rise:.4g} and {fall:.4g} pF of swing")
+                pins[pin].rise_pf, pins[pin].fall_pf = rise, fall
+            else:
+                states, watched, inouts = meta
+                for k, state in enumerate(states):
+                    if any(abs(values[f"w{n}_{k}"]) > FIGHT_A for n, pin in enumerate(watched) if pin in inouts):
+                        continue
+                    # take the power of every source, the supply's and the held inputs'
+                    watts = -values[f"l_{k}"] * vdd - sum(state[pin] * vdd * values[f"w{n}_{k}"]
+                                                          for n, pin in enumerate(watched))
+                    if watts <= 0:
+                        raise CharacterisationError(f"{deck}: state {logic.when(state)} draws {watts:.4g} W")
+                    leakage.append((state, watts / grids.NW))
+                if not leakage:
+                    raise CharacterisationError(f"{deck}: no state at rest")
+        return Cell(cell, self.areas[cell], list(pins.values()), self._tables(arcs), leakage, circuit.what)
+
+    def _tables(self, arcs):
+        found = []
+        for (related, output), candidates in arcs.items():
+            side, sense, points, _ = candidates[0]
+            slews = sorted({point.slew_ns for point in points})
+            loads = sorted({point.load_pf for point in points})
+            arc = Arc(related, output, sense, side if len(candidates) == 1 else {}, tuple(slews), tuple(loads))
+            kinds = {"cell_{}": "delay", "{}_transition": "slew", "{}_power": "energy"}
+            for pattern in kinds:
+                for edge in ("rise", "fall"):
+                    arc.tables[pattern.format(edge)] = [[0.0] * len(loads) for _ in slews]
+            for k, point in enumerate(points):
+                i, j = slews.index(point.slew_ns), loads.index(point.load_pf)
+                for edge in ("rise", "fall"):
+                    _, chosen = slowest([(side, figures[k][edge]) for side, _, _, figures in candidates])
+                    for pattern, figure in kinds.items():
+                        arc.tables[pattern.format(edge)][i][j] = chosen[figure]
+            found.append(arc)
+        return found
+
+    def run(self, cells, workers=None):
+        """Cells characterised, in the order given."""
+        plans = {cell: self.plan(cell) for cell in cells}
+        jobs = [(deck, names) for cell in cells for (_, _, deck, names) in plans[cell]]
+        results = iter(sim.run_all(jobs, workers))
+        found = []
+        for cell in cells:
+            found.append(self.read(cell, plans[cell], [next(results) for _ in plans[cell]]))
+        return found

@@ -1,0 +1,179 @@
+"""Decks of arcs, pin capacitance and leakage."""
+
+import dataclasses
+
+from . import grids
+from .sim import header
+
+NS = grids.NS
+PF = grids.PF
+START_NS = grids.START_NS
+END_MARGIN_NS = grids.END_MARGIN_NS
+
+
+def ramp_ns(slew_ns):
+    """A straight ramp's full time for a slew between the library's slew thresholds."""
+    return slew_ns / (grids.SLEW_HIGH - grids.SLEW_LOW)
+
+
+def window_ns(slew_ns, load_pf):
+    """Time from an input edge's start until the output has settled."""
+    return ramp_ns(slew_ns) + grids.SETTLE_NS + grids.SETTLE_NS_PER_PF * load_pf
+
+
+@dataclasses.dataclass(frozen=True)
+class Point:
+    """One input edge from the operating point, and the time for the output to settle."""
+    slew_ns: float
+    load_pf: float
+
+    @property
+    def ramp(self):
+        return ramp_ns(self.slew_ns)
+
+    @property
+    def window(self):
+        return window_ns(self.slew_ns, self.load_pf)
+
+    @property
+    def end(self):
+        return START_NS + self.window
+
+    @property
+    def stop(self):
+        return self.end + END_MARGIN_NS
+
+    @property
+    def step(self):
+        return min(grids.STEP_MAX_NS, self.ramp * grids.STEP_SHARE)
+
+
+def instance(cell, ports):
+    return f"xdut {' '.join(port.lower() for port in ports)} {cell}"
+
+
+def supplies():
+    return ["vvdd vdd 0 {vdd}", "vvss vss 0 0"]
+
+
+def held(pin, level, vdd):
+    return f"v{pin.lower()} {pin.lower()} 0 {level * vdd:g}"
+
+
+def driven(pin):
+    """The pin's ramp source, from v0 to v1 after t1, from parameters."""
+    return f"v{pin.lower()} {pin.lower()} 0 pwl(0 {{v0}} {{t1}} {{v0}} {{t1+ramp}} {{v1}})"
+
+
+def _number(value):
+    return f"{value:.6g}"
+
+
+def point_lines(point, input_edge, vdd):
+    """Set the parameters of one edge at a point and run it from the operating point; a separate
+    run for each edge, so that no edge starts from a state that the other left half settled."""
+    levels = (0, vdd) if input_edge == "rise" else (vdd, 0)
+    return [f"alterparam v0={levels[0]:g}",
+            f"alterparam v1={levels[1]:g}",
+            f"alterparam ramp={_number(point.ramp * NS)}",
+            f"alterparam t1={_number(START_NS * NS)}",
+            f"alterparam cload={_number(point.load_pf * PF)}",
+            "reset",
+            f"tran {_number(point.step * NS)} {_number(point.stop * NS)} 0 {_number(point.step * NS)}"]
+
+
+PARAMETERS = ".param v0=0 v1=1 ramp=1e-11 t1=1e-10 cload=1e-15"
+
+
+def edges(sense):
+    """Output edges at the input's rising and falling edge."""
+    if sense == "positive_unate":
+        return ("rise", "fall")
+    if sense == "negative_unate":
+        return ("fall", "rise")
+    raise ValueError(f"a {sense} arc has no single output edge for each input edge")
+
+
+def arc(cell, ports, netlist, corner, related, output, side, sense, points):
+    """Deck text and the names it echoes for one arc over its points."""
+    vdd = corner["vdd"]
+    lines = header(corner, netlist, f"{cell} {related} to {output} at {corner['name']}")
+    lines.append(PARAMETERS)
+    lines.append(instance(cell, ports))
+    lines += supplies()
+    lines.append(driven(related))
+    lines += [held(pin, level, vdd) for pin, level in side.items()]
+    lines.append(f"cload {output.lower()} 0 {{cload}}")
+    lines.append(".control")
+    names = []
+    half = vdd * grids.DELAY_THRESHOLD
+    low, high = vdd * grids.SLEW_LOW, vdd * grids.SLEW_HIGH
+    pin, out = related.lower(), output.lower()
+    td = _number(START_NS * NS)
+    for k, point in enumerate(points):
+        end = _number(point.end * NS)
+        for e, (input_edge, output_edge) in enumerate(zip(("rise", "fall"), edges(sense)), 1):
+            lines += point_lines(point, input_edge, vdd)
+            if output_edge == "rise":
+                slew = f"trig v({out}) val={low:g} rise=1 td={td} targ v({out}) val={high:g} rise=1 td={td}"
+            else:
+                slew = f"trig v({out}) val={high:g} fall=1 td={td} targ v({out}) val={low:g} fall=1 td={td}"
+            measures = {
+                f"d{e}_{k}": f"trig v({pin}) val={half:g} {input_edge}=1 td={td} "
+                             f"targ v({out}) val={half:g} {output_edge}=1 td={td}",
+                f"s{e}_{k}": slew,
+                f"q{e}_{k}": f"integ i(vvdd) from={td} to={end}",
+                f"a{e}_{k}": f"find i(vvdd) at={td}",
+                f"b{e}_{k}": f"find i(vvdd) at={end}",
+                f"v{e}_{k}": f"find v({out}) at={end}",
+            }
+            for name, measure in measures.items():
+                lines.append(f"meas tran {name} {measure}")
+                lines.append(f'echo "@@ {name} $&{name}"')
+                names.append(name)
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", names
+
+
+def capacitance(cell, ports, netlist, corner, pin, side, output_loads, point):
+    """Deck text and names for the charge into one input pin as it rises and as it falls."""
+    vdd = corner["vdd"]
+    lines = header(corner, netlist, f"{cell} capacitance of {pin} at {corner['name']}")
+    lines.append(PARAMETERS)
+    lines.append(instance(cell, ports))
+    lines += supplies()
+    lines.append(driven(pin))
+    lines += [held(name, level, vdd) for name, level in side.items()]
+    lines += [f"c{output.lower()} {output.lower()} 0 {_number(load * PF)}" for output, load in output_loads.items()]
+    lines.append(".control")
+    names = []
+    for e, input_edge in enumerate(("rise", "fall"), 1):
+        lines += point_lines(point, input_edge, vdd)
+        name = f"q{e}"
+        lines.append(f"meas tran {name} integ i(v{pin.lower()}) from={_number(START_NS * NS)} "
+                     f"to={_number(point.end * NS)}")
+        lines.append(f'echo "@@ {name} $&{name}"')
+        names.append(name)
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", names
+
+
+def leakage(cell, ports, netlist, corner, pins, states, watched):
+    """Deck text and names for the supply current, and the current of each watched source, in
+    each state of the pins at rest."""
+    vdd = corner["vdd"]
+    lines = header(corner, netlist, f"{cell} leakage at {corner['name']}")
+    lines.append(instance(cell, ports))
+    lines += supplies()
+    lines += [held(pin, 0, vdd) for pin in pins]
+    lines.append(".control")
+    names = []
+    for k, state in enumerate(states):
+        lines += [f"alter v{pin.lower()} dc={level * vdd:g}" for pin, level in state.items()]
+        lines.append("op")
+        for name, source in [(f"l_{k}", "vvdd")] + [(f"w{n}_{k}", f"v{pin.lower()}") for n, pin in enumerate(watched)]:
+            lines.append(f"let {name} = {source}#branch")
+            lines.append(f'echo "@@ {name} $&{name}"')
+            names.append(name)
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", names

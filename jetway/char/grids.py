@@ -1,0 +1,96 @@
+"""Characterisation grids and bounds."""
+
+from jetway.template import FIRE_MAX_FF
+
+# input slews, 20 to 80 percent of the swing, in ns
+SLEWS_NS = (0.01, 0.03, 0.08, 0.2, 0.5)
+
+# output loads by pin class in pF, the last being the pin's max_capacitance
+LOADS_PF = {
+    "drive1": (0.001, 0.004, 0.012, 0.035, 0.1),
+    "fire": (0.0005, 0.001, 0.002, 0.0035, FIRE_MAX_FF / 1000),
+}
+
+# output pin class of each cell's output
+PIN_CLASS = {
+    ("jw_inv_1", "Y"): "drive1",
+    ("jw_gasp64_e", "fire"): "fire",
+    ("jw_gasp64_f", "fire"): "fire",
+}
+
+# units of the decks and of the Liberty
+NS = 1e-9
+PF = 1e-12
+NW = 1e-9
+
+# first input edge, after the operating point
+START_NS = 0.1
+
+# run a little past the last measure, which a time step can overshoot
+END_MARGIN_NS = 0.01
+
+# a settled output lies within this share of the swing from its rail
+SETTLED = 0.02
+
+# a state in which a source held on an inout pin carries more than this many amperes is a fight
+# with the cell's own driver, not a state at rest, and gives no leakage figure
+FIGHT_A = 1e-6
+
+# thresholds of the library header, as shares of the swing
+DELAY_THRESHOLD = 0.5
+SLEW_LOW = 0.2
+SLEW_HIGH = 0.8
+
+# time after an input edge for the output to settle: a base and a share per pF of load
+SETTLE_NS = 0.6
+SETTLE_NS_PER_PF = 30.0
+
+# largest time step as a share of the input ramp, never above this many ns
+STEP_SHARE = 1 / 4
+STEP_MAX_NS = 0.002
+
+# input pin capacitance: taken at this slew, with the class's second load
+CAPACITANCE_SLEW_NS = 0.03
+
+# the Verilog specify delays: the typical corner's tables at this slew and each class's load
+SPECIFY_CORNER = "tt"
+SPECIFY_SLEW_NS = 0.03
+SPECIFY_LOAD_PF = {"drive1": 0.012, "fire": FIRE_MAX_FF / 1000}
+
+# bisection of setup, hold and pulse width
+BISECTION_STEPS = 8
+
+# CPU time for the whole library at both corners
+CPU_LIMIT_MINUTES = 10
+
+
+def check():
+    """Raise where a grid breaks the library's bounds."""
+    if len(SLEWS_NS) > 5 or list(SLEWS_NS) != sorted(set(SLEWS_NS)):
+        raise ValueError(f"slews {SLEWS_NS}: at most 5, rising")
+    for name, loads in LOADS_PF.items():
+        if len(loads) > 5 or list(loads) != sorted(set(loads)):
+            raise ValueError(f"loads of {name} {loads}: at most 5, rising")
+    for name, load in SPECIFY_LOAD_PF.items():
+        if load not in LOADS_PF[name]:
+            raise ValueError(f"specify load {load} of {name} is no grid point")
+    if SPECIFY_SLEW_NS not in SLEWS_NS:
+        raise ValueError(f"specify slew {SPECIFY_SLEW_NS} is no grid point")
+
+
+def loads(cell, pin):
+    """The load grid of one output pin, in pF; an unlisted pin raises."""
+    if (cell, pin) not in PIN_CLASS:
+        raise KeyError(f"{cell} pin {pin} has no pin class in the grids")
+    return LOADS_PF[PIN_CLASS[(cell, pin)]]
+
+
+def max_capacitance(cell, pin):
+    return loads(cell, pin)[-1]
+
+
+def refuse_load(cell, pin, load_pf):
+    """Raise for a load past the pin's max_capacitance."""
+    limit = max_capacitance(cell, pin)
+    if load_pf > limit * (1 + 1e-9):
+        raise ValueError(f"{cell} pin {pin}: load {load_pf:g} pF is past max_capacitance {limit:g} pF")
