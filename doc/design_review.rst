@@ -23,7 +23,10 @@ and stands in signoff/pending.
    * - B2
      - characterisation eats CI
      - jetway/char
-     - Not built yet (plan step 4).
+     - jetway/char/grids.py states every grid in one place and refuses one of more than 5 slews or 5
+       loads. The bisection of a constraint refuses more than 8 steps. One deck holds every point of
+       an arc. The characteriser prints its ngspice CPU time for each corner against the limit of 10
+       CPU-minutes for both corners, and doc/characterisation.md gives the time of a CI run.
    * - B3
      - two configurations judge the central cells twice
      - signoff/jetway.toml
@@ -70,8 +73,9 @@ and stands in signoff/pending.
      - cells/gasp64, jetway/char
      - In both 6/4 forms mc is the third input of the NOR, so fire = pred & !succ & !mc holds when
        pred and succ are held by sources. The Verilog gives fire as the one function and pred and succ
-       as inout pins. The Liberty model is not built yet (plan step 4), and the logic check of both
-       stages stands in signoff/pending.
+       as inout pins. The Liberty gives fire as the one output with a function, and pred and succ as
+       inout pins with no function, their capacitance taken with the stage's drivers off.
+       `signoff run` passes logic, liberty and arcs for both stages at tt and ss.
    * - O2
      - a block listed as a cell fails logic
      - signoff/jetway.toml

@@ -1,6 +1,7 @@
 """ngspice decks and runs of the characteriser."""
 
 import concurrent.futures
+import math
 import os
 import pathlib
 import re
@@ -60,7 +61,14 @@ def subcircuit_ports(netlist, cell):
     path = pathlib.Path(netlist)
     if not path.is_file():
         raise CharacterisationError(f"no netlist {path}: run signoff extract for {cell}")
+    # join continuation lines first
+    lines = []
     for line in path.read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
             return words[2:]
@@ -88,6 +96,8 @@ def parse(text, names, deck):
             values[name] = float(value)
         except ValueError:
             raise CharacterisationError(f"{deck}: {name} is {value!r}, no number") from None
+        if not math.isfinite(values[name]):
+            raise CharacterisationError(f"{deck}: {name} is {value!r}, no finite number")
     missing = [name for name in names if name not in values]
     if missing:
         raise CharacterisationError(f"{deck}: no value for {', '.join(missing[:4])}"

@@ -47,7 +47,9 @@ with the lock.
 | jetway/specdoc.py | doc/spec.md |
 | jetway/strips.py | device columns and wiring helpers for the cell layouts |
 | jetway/loops.py | the loop check: gates, loops and state-wire paths of a transistor netlist |
-| jetway/kitlib.py | one kit cell's timing from the kit's Liberty, for the FO3 cross-check |
+| jetway/kitlib.py | a Liberty reader: the kit's cells for the FO3 cross-check, and the project's for the Verilog delays |
+| jetway/char/ | the characteriser: decks, runs and Liberty of every cell at tt and ss (doc/characterisation.md) |
+| lib/ | the committed Liberty, jw_stage_tt.lib and jw_stage_ss.lib |
 | jetway/literals.py | the scan that keeps length literals inside the rule table and the template |
 | cells/FAMILY/ | circuit.py, layout.py and the committed views (CDL, LEF, Verilog) of each cell |
 | demo/block.py | jw_demo, the demonstrator block: its Verilog, CDL and floorplan numbers from its parts |
@@ -58,7 +60,9 @@ with the lock.
 | signoff/ | the configuration, the locked limits and the pending list |
 
 `make` builds every view into build/, and the block jw_demo into build/block/. `make gds-CELL`, `cdl-CELL`, `lef-CELL` and `v-CELL` remake one
-view of one cell. `make loops` runs the loop check on the 6/4 stages' CDL and, where `signoff extract`
+view of one cell. `make lib` runs `signoff extract` on the cells with logic and then the
+characteriser, which writes build/lib/jw_stage_tt.lib and jw_stage_ss.lib. The Verilog views take
+their delays from the typical one, so `make verilog` runs `make lib` first. `make loops` runs the loop check on the 6/4 stages' CDL and, where `signoff extract`
 has written them, on their extracted netlists. `make views` copies the built views over the committed ones. The committed views
 are generated files, and signoff's rebuilt check holds them equal to a fresh build. GDS is built,
 never committed.

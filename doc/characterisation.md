@@ -1,0 +1,132 @@
+# Characterisation
+
+The library's timing and power views are two Liberty files, one a corner:
+
+| file | corner | process | supply | temperature |
+|---|---|---|---|---|
+| lib/jw_stage_tt.lib | tt | mos_tt | 1.2 V | 25 C |
+| lib/jw_stage_ss.lib | ss | mos_ss, res and cap wcs | 1.08 V | 125 C |
+
+The project's characteriser, jetway/char, writes them. You rebuild them with `make lib`. That
+target first runs `signoff extract` on every cell with logic, and then `python -m jetway.char tt ss`.
+Each Verilog model takes its `specify` delays from the typical Liberty just written. The sign-off
+holds the committed files equal to a fresh build, within 1%.
+
+## What the characteriser does
+
+It simulates the netlist that `signoff extract` writes for each cell (build/extracted/CELL.spice)
+with the kit's ngspice models of the corner. Every run is one ngspice process with one thread, in
+its own folder under build/char/CORNER/CELL/. One deck holds every point of one arc. A failed
+measure, an ngspice error or an output that has not settled fails the whole run and names the deck.
+
+The conventions are those of the library header:
+
+| quantity | how it is taken |
+|---|---|
+| delay | input 50% to output 50% |
+| slew | 20% to 80% of the swing |
+| input edge | a straight ramp whose 20% to 80% time is the table's slew |
+| start | each edge runs from the operating point of its start state |
+| pin capacitance | charge from the pin's source over the swing, rising and falling |
+| leakage | the power of every source, the supply and the held inputs, in each state at rest |
+| energy | the supply's energy over the edge, less its static power before and after the output's 50% crossing, less the load's CV2 where the output rises |
+
+## Grids
+
+All grids are in jetway/char/grids.py.
+
+| pin class | pins | input slews (ns) | loads (pF) | max_capacitance (pF) |
+|---|---|---|---|---|
+| drive1 | jw_inv_1 Y | 0.01, 0.03, 0.08, 0.2, 0.5 | 0.001, 0.004, 0.012, 0.035, 0.1 | 0.1 |
+| fire | fire of jw_gasp64_e and jw_gasp64_f | 0.01, 0.03, 0.08, 0.2, 0.5 | 0.0005, 0.001, 0.002, 0.0035, 0.005 | 0.005 |
+
+The fire pin's max_capacitance is the template's fire load: one fire amplifier or two latches.
+
+The Verilog `specify` delays are the tt tables at a slew of 0.03 ns, with 0.012 pF on drive1 pins
+and 0.005 pF on fire.
+
+## How the 6/4 stages are modelled
+
+To a timer a 6/4 stage is a gate with one output:
+
+    fire = pred & !succ & !mc
+
+pred and succ are inout pins with no function. Their capacitance is taken with the stage's
+drivers off: pred with succ HI, succ with pred LO, mc LO in both. The arcs are pred, succ and mc to
+fire. The latencies from one state wire to the other are not Liberty arcs. They are rows of the
+ring benches.
+
+A state in which the stage drives a held inout pin against its source is no state at rest. The
+characteriser finds such states by the current of the pin's source, over 1 uA, and gives them no
+leakage figure. Five of the eight states remain in each form:
+
+| form | states left out |
+|---|---|
+| jw_gasp64_e | the state that fires (pred HI, succ and mc LO), and mc HI with pred HI, where mc drains the held pred |
+| jw_gasp64_f | the state that fires, and mc HI with pred LO, where mc fills the held pred |
+
+## Key figures
+
+Delays at a slew of 0.03 ns, from the Liberty of commit 2478ba2. The load is 0.012 pF on jw_inv_1
+and 0.005 pF on fire.
+
+| cell | arc | tt rise (ps) | tt fall (ps) | ss rise (ps) | ss fall (ps) |
+|---|---|---|---|---|---|
+| jw_inv_1 | A to Y | 54.8 | 47.4 | 79.5 | 70.5 |
+| jw_gasp64_e | pred to fire | 219.9 | 269.0 | 349.7 | 435.7 |
+| jw_gasp64_e | succ to fire | 169.8 | 185.4 | 269.1 | 300.7 |
+| jw_gasp64_e | mc to fire | 185.6 | 209.8 | 292.0 | 340.1 |
+| jw_gasp64_f | pred to fire | 237.8 | 291.8 | 379.2 | 474.0 |
+| jw_gasp64_f | succ to fire | 179.4 | 195.1 | 284.7 | 317.0 |
+| jw_gasp64_f | mc to fire | 191.6 | 216.1 | 301.9 | 351.1 |
+
+Pin capacitance and leakage from the same Liberty:
+
+| cell | pin capacitance at tt (fF) | mean leakage at tt (nW) | mean leakage at ss (nW) |
+|---|---|---|---|
+| jw_inv_1 | A 3.10 | 0.058 | 0.303 |
+| jw_gasp64_e | mc 2.35, pred 4.74, succ 6.52 | 0.271 | 1.600 |
+| jw_gasp64_f | mc 2.90, pred 5.34, succ 6.52 | 0.313 | 1.871 |
+
+Beside the kit's sg13g2_inv_1 at the same slew and load, read from the kit's Liberty tables, jw_inv_1
+is faster on both edges:
+
+| corner | sg13g2_inv_1 rise (ps) | sg13g2_inv_1 fall (ps) | jw_inv_1 rise / kit | jw_inv_1 fall / kit |
+|---|---|---|---|---|
+| tt | 56.6 | 50.3 | 0.968 | 0.942 |
+| ss | 82.5 | 75.0 | 0.964 | 0.940 |
+
+Its input capacitance is 1.08 times the kit's 2.87 fF at tt, from its extracted wiring.
+
+## Checks
+
+`signoff run` judges the Liberty in its liberty, logic and arcs checks. Its arcs check simulates
+each table again at one grid point and at sharp bends, and the pin capacitance, three leakage states
+and each pin's energy.
+
+The energy of the 6/4 stages' fire arcs is the loosest figure. When fire rises while the bench holds
+succ LO, the stage's P device fights the source until fire falls again. The characteriser's split
+at the 50% crossing and the sign-off's own reckoning of the same run differ by up to 21%, within the
+sign-off's factor of 1.35.
+
+The project's own tests are tests/test_char.py and tests/test_char_hand.py. The second compares
+jw_inv_1's input capacitance with its gate area times the kit's oxide capacitance, one delay point
+with a separate deck at a finer time step, and one leakage state with the off current of one device.
+
+An inverter's energy on its falling output can be negative. As the input rises, it pushes charge
+into VDD through the pmos gate, and the supply takes back more than the edge costs it. The sum of
+the rise and the fall energy is what the sign-off compares, and it is positive.
+
+## Cost
+
+The characteriser prints its ngspice CPU time for each corner. The stated limit is 10 CPU-minutes
+for the whole library at both corners. The clean-clone CI run of commit 2478ba2 on two cores printed
+these times:
+
+| corner | CPU time (min) | wall time (s) |
+|---|---|---|
+| tt | 3.01 | 91 |
+| ss | 2.72 | 82 |
+
+The two corners together took 5.73 CPU-minutes for three cells with logic. Each further cell adds
+to that, so the limit will bind before the library is complete.
