@@ -8,7 +8,7 @@ from . import abstract, circuit
 from .char import grids, specify
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-FAMILIES = ["inv", "tap", "fill", "gasp64"]
+FAMILIES = ["inv", "tap", "fill", "gasp64", "latch"]
 OUT = {"gds": "build/gds/{cell}.gds", "cdl": "build/cdl/{cell}.cdl", "lef": "build/lef/{cell}.lef",
        "v": "build/verilog/{cell}.v"}
 
@@ -50,9 +50,10 @@ def build(view, cell):
         out.write_text(circuit.cdl(c, generator))
     elif view == "v":
         liberty = ROOT / SPECIFY_LIBERTY
-        if c.function and not liberty.exists():
+        timed = bool(c.function or c.latch)
+        if timed and not liberty.exists():
             raise FileNotFoundError(f"{liberty} is not built: the Verilog delays come from it")
-        paths = specify.paths(liberty, c) if c.function else None
+        paths = specify.paths(liberty, c) if timed else None
         out.write_text(circuit.verilog(c, f"{generator}, delays from {SPECIFY_LIBERTY}" if paths else generator, paths))
     elif view == "lef":
         gds = ROOT / OUT["gds"].format(cell=cell)
@@ -66,7 +67,7 @@ if __name__ == "__main__":
     if len(sys.argv) == 2 and sys.argv[1] == "cells":
         print(" ".join(cells()))
     elif len(sys.argv) == 2 and sys.argv[1] == "logic":
-        print(" ".join(name for name, c in circuits().items() if c.function))
+        print(" ".join(name for name, c in circuits().items() if c.function or c.latch))
     elif len(sys.argv) == 3 and sys.argv[1] in OUT:
         build(sys.argv[1], sys.argv[2])
     else:

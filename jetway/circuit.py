@@ -32,6 +32,7 @@ class Circuit:
     inouts: tuple = ()
     devices: tuple = ()
     function: dict = dataclasses.field(default_factory=dict)   # output: Verilog expression
+    latch: dict = None        # a level-sensitive latch: enable, data and output pins, and its inner nodes' sense
     sites: int = 1
     what: str = ""
     lef_class: str = "CORE"   # CORE, CORE WELLTAP (jw_tap) or CORE SPACER (fill)
@@ -79,6 +80,10 @@ def verilog(c, generator, specify=None):
     lines += [f"  inout {p};" for p in c.inouts]
     for out, expr in c.function.items():
         lines.append(f"  assign {out} = {expr};")
+    if c.latch:
+        lines += ["  reg state;",
+                  f"  always @(*) if ({c.latch['enable']}) state = {c.latch['data']};",
+                  f"  assign {c.latch['output']} = state;"]
     if specify:
         lines.append("  specify")
         lines += [f"    {s}" for s in specify]

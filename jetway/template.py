@@ -261,6 +261,17 @@ GASP64_LENGTH = {
     "MCP": r.L_MIN,
 }
 
+# device widths of jw_latch_1 in um, (N, P) for an inverter or a transmission gate; the output
+# inverter is the kit's drive 1, the fire inverter and the feedback at the least, to keep fire's load small
+LATCH_WIDTH = {
+    "ID": (0.30, 0.45),
+    "TG": (0.30, 0.45),
+    "IF": (r.Act_a, 0.22),
+    "FB": (r.Act_a, 0.22),
+    "IQ": (r.KIT_INV_1_WN, r.KIT_INV_1_WP),
+    "IE": (r.Act_a, 0.22),
+}
+
 # gates the loop check must count in each kind of stage, keyed by its cells' common prefix: forward
 # pred to succ, reverse succ to pred, and the shortest loop through each state wire
 LOOP_COUNTS = {

@@ -3,7 +3,10 @@
 import dataclasses
 import pathlib
 
-from . import decks, grids, logic, sim
+import concurrent.futures
+import os
+
+from . import decks, grids, latch, logic, sim
 from .sim import CharacterisationError
 
 FIGHT_A = grids.FIGHT_A
@@ -18,6 +21,7 @@ class Arc:
     side: dict
     slews: tuple
     loads: tuple
+    timing_type: str = "combinational"
     # tables by kind (cell_rise, cell_fall, rise_transition, fall_transition, rise_power, fall_power), ns and pJ
     tables: dict = dataclasses.field(default_factory=dict)
 
@@ -40,6 +44,8 @@ class Cell:
     arcs: list
     leakage: list            # (state, nW)
     what: str = ""
+    latch: dict = None
+    constraints: dict = dataclasses.field(default_factory=dict)   # Constraint name: ns
 
 
 def slowest(candidates):
@@ -52,7 +58,7 @@ def slowest(candidates):
 def energy(values, e, k, point, vdd, output_edge):
     """Energy of one edge in pJ: the supply's charge over the window, less its static current
     before the output's 50% crossing and after it, less the load's CV2 where the output rises."""
-    start = decks.START_NS * decks.NS
+    start = point.start * decks.NS
     end = point.end * decks.NS
     crossing = start + (point.ramp / 2) * decks.NS + values[f"d{e}_{k}"]
     charge = -values[f"q{e}_{k}"]
@@ -68,7 +74,8 @@ def energy(values, e, k, point, vdd, output_edge):
 def point_figures(values, k, point, vdd, sense, deck):
     """Delay, slew and energy of the two output edges at one point, by output edge."""
     figures = {}
-    for e, output_edge in enumerate(decks.edges(sense), 1):
+    edges = ("rise", "fall") if sense == "non_unate" else decks.edges(sense)
+    for e, output_edge in enumerate(edges, 1):
         settled = values[f"v{e}_{k}"] / vdd
         target = 1 if output_edge == "rise" else 0
         if abs(settled - target) > SETTLED:
@@ -86,7 +93,9 @@ def point_figures(values, k, point, vdd, sense, deck):
 def _cell_name_pins(circuit):
     pins = [Pin(name, "input") for name in circuit.inputs]
     pins += [Pin(name, "inout") for name in circuit.inouts]
-    pins += [Pin(name, "output", function=logic.liberty(circuit.function[name])) for name in circuit.outputs]
+    for name in circuit.outputs:
+        function = "IQ" if circuit.latch and circuit.latch["output"] == name else logic.liberty(circuit.function[name])
+        pins.append(Pin(name, "output", function=function))
     return pins
 
 
@@ -110,6 +119,8 @@ class Library:
         """The jobs of one cell, with what reads each result."""
         circuit = self.circuits[cell]
         jobs = []
+        if circuit.latch:
+            return self._latch_plan(cell, circuit)
         if not circuit.function:
             return jobs
         netlist = self.netlists[cell]
@@ -147,6 +158,51 @@ class Library:
         jobs.append(("leakage", (states, signals, list(circuit.inouts)), self._deck(cell, "leakage", text), names))
         return jobs
 
+    def _latch_plan(self, cell, circuit):
+        """Jobs of a latch: data to output while open, enable to output, capacitance and leakage."""
+        netlist = self.netlists[cell]
+        ports = sim.subcircuit_ports(netlist, cell)
+        enable, data, output = (circuit.latch[key] for key in ("enable", "data", "output"))
+        loads = grids.loads(cell, output)
+        for load in loads:
+            grids.refuse_load(cell, output, load)
+        jobs = []
+        points = [decks.Point(slew, load) for slew in grids.SLEWS_NS for load in loads]
+        text, names = decks.arc(cell, ports, netlist, self.corner, data, output, {enable: 1}, "positive_unate", points)
+        jobs.append(("arc", (output, data, "positive_unate", {enable: 1}, points),
+                     self._deck(cell, f"arc_{data}_{output}_0", text), names))
+        lead = 2 * grids.LATCH_STEP_NS
+        points = [decks.Point(slew, load, lead) for slew in grids.SLEWS_NS for load in loads]
+        text, names = latch.enable_arc(cell, ports, netlist, self.corner, circuit.latch, points)
+        jobs.append(("arc", (output, enable, "non_unate", {}, points),
+                     self._deck(cell, f"arc_{enable}_{output}_0", text), names))
+
+        # data with the latch closed, the enable with the data LO
+        output_loads = {output: loads[1]}
+        point = decks.Point(grids.CAPACITANCE_SLEW_NS, loads[1])
+        for pin, side in ((data, {enable: 0}), (enable, {data: 0})):
+            text, names = decks.capacitance(cell, ports, netlist, self.corner, pin, side, output_loads, point)
+            jobs.append(("capacitance", (pin, point), self._deck(cell, f"capacitance_{pin}", text), names))
+
+        watched = [data, enable]
+        for level in (0, 1):
+            text, states, names = latch.leakage(cell, ports, netlist, self.corner, circuit.latch, watched, level)
+            jobs.append(("latch_leakage", (states, watched), self._deck(cell, f"leakage_{level}", text), names))
+        return jobs
+
+    def constraints(self, cell, workers=None):
+        """A latch's setup, hold and pulse width by bisection, the searches side by side."""
+        circuit = self.circuits[cell]
+        if not circuit.latch:
+            return {}
+        netlist = self.netlists[cell]
+        ports = sim.subcircuit_ports(netlist, cell)
+        with concurrent.futures.ThreadPoolExecutor(max_workers=workers or os.cpu_count() or 1) as pool:
+            futures = {constraint.name: pool.submit(latch.find, cell, ports, netlist, self.corner, circuit.latch,
+                                                    constraint, self.folder / cell / constraint.name)
+                       for constraint in latch.CONSTRAINTS}
+            return {name: future.result() for name, future in futures.items()}
+
     def read(self, cell, jobs, results):
         """A Cell from the results of its jobs."""
         circuit = self.circuits[cell]
@@ -168,7 +224,7 @@ class Library:
                 if rise <= 0 or fall <= 0:
                     raise CharacterisationError(f"{deck}: charge into {pin} is {rise:.4g} and {fall:.4g} pF of swing")
                 pins[pin].rise_pf, pins[pin].fall_pf = rise, fall
-            else:
+            elif kind == "leakage":
                 states, watched, inouts = meta
                 for k, state in enumerate(states):
                     if any(abs(values[f"w{n}_{k}"]) > FIGHT_A for n, pin in enumerate(watched) if pin in inouts):
@@ -181,7 +237,24 @@ class Library:
                     leakage.append((state, watts / grids.NW))
                 if not leakage:
                     raise CharacterisationError(f"{deck}: no state at rest")
-        return Cell(cell, self.areas[cell], list(pins.values()), self._tables(arcs), leakage, circuit.what)
+            elif kind == "latch_leakage":
+                states, watched = meta
+                for k, (d, e, q) in enumerate(states):
+                    if not latch.stored(values[f"o_{k}"], q * vdd, vdd):
+                        raise CharacterisationError(f"{deck}: state {k} holds {values[f'o_{k}']:.3f} V, not {q}")
+                    levels = dict(zip(watched, (d, e)))
+                    watts = -values[f"l_{k}"] * vdd - sum(levels[pin] * vdd * values[f"w{n}_{k}"]
+                                                          for n, pin in enumerate(watched))
+                    if watts <= 0:
+                        raise CharacterisationError(f"{deck}: state {k} draws {watts:.4g} W")
+                    leakage.append(({watched[0]: d, watched[1]: e, circuit.latch["output"]: q}, watts / grids.NW))
+        found = Cell(cell, self.areas[cell], list(pins.values()), self._tables(arcs), leakage, circuit.what,
+                     circuit.latch)
+        if circuit.latch:
+            for arc in found.arcs:
+                if arc.related == circuit.latch["enable"]:
+                    arc.timing_type = "rising_edge"
+        return found
 
     def _tables(self, arcs):
         found = []
@@ -211,4 +284,6 @@ class Library:
         found = []
         for cell in cells:
             found.append(self.read(cell, plans[cell], [next(results) for _ in plans[cell]]))
+        for cell in found:
+            cell.constraints = self.constraints(cell.name, workers)
         return found

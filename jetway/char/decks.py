@@ -23,9 +23,15 @@ def window_ns(slew_ns, load_pf):
 
 @dataclasses.dataclass(frozen=True)
 class Point:
-    """One input edge from the operating point, and the time for the output to settle."""
+    """One input edge from the operating point, and the time for the output to settle; lead_ns
+    delays the edge for what a deck does before it."""
     slew_ns: float
     load_pf: float
+    lead_ns: float = 0
+
+    @property
+    def start(self):
+        return START_NS + self.lead_ns
 
     @property
     def ramp(self):
@@ -37,7 +43,7 @@ class Point:
 
     @property
     def end(self):
-        return START_NS + self.window
+        return self.start + self.window
 
     @property
     def stop(self):
@@ -109,8 +115,8 @@ def arc(cell, ports, netlist, corner, related, output, side, sense, points):
     half = vdd * grids.DELAY_THRESHOLD
     low, high = vdd * grids.SLEW_LOW, vdd * grids.SLEW_HIGH
     pin, out = related.lower(), output.lower()
-    td = _number(START_NS * NS)
     for k, point in enumerate(points):
+        td = _number(point.start * NS)
         end = _number(point.end * NS)
         for e, (input_edge, output_edge) in enumerate(zip(("rise", "fall"), edges(sense)), 1):
             lines += point_lines(point, input_edge, vdd)

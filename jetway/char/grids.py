@@ -16,6 +16,7 @@ PIN_CLASS = {
     ("jw_inv_1", "Y"): "drive1",
     ("jw_gasp64_e", "fire"): "fire",
     ("jw_gasp64_f", "fire"): "fire",
+    ("jw_latch_1", "Q"): "drive1",
 }
 
 # units of the decks and of the Liberty
@@ -57,8 +58,20 @@ SPECIFY_CORNER = "tt"
 SPECIFY_SLEW_NS = 0.03
 SPECIFY_LOAD_PF = {"drive1": 0.012, "fire": FIRE_MAX_FF / 1000}
 
-# bisection of setup, hold and pulse width
+# bisection of setup, hold and pulse width, each from its bracket in ns
 BISECTION_STEPS = 8
+BRACKETS_NS = {"setup": (-0.1, 0.4), "hold": (-0.4, 0.1), "pulse": (0.06, 0.56)}
+
+# a latch's constraints: both edges at this slew; the deck's steps this far apart, and the output
+# read this long after the last edge
+CONSTRAINT_SLEW_NS = 0.03
+LATCH_STEP_NS = 0.4
+LATCH_REST_NS = 1.0
+
+# a latch works where its output crosses 50% within this share of its delay with time to spare,
+# and, holding, never strays past this share of the swing
+PUSH_OUT = 1.1
+GLITCH = 0.1
 
 # CPU time for the whole library at both corners
 CPU_LIMIT_MINUTES = 10

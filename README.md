@@ -53,7 +53,7 @@ with the lock.
 | jetway/literals.py | the scan that keeps length literals inside the rule table and the template |
 | cells/FAMILY/ | circuit.py, layout.py and the committed views (CDL, LEF, Verilog) of each cell |
 | demo/block.py | jw_demo, the demonstrator block: its Verilog, CDL and floorplan numbers from its parts |
-| demo/chains.py, demo/rings.py | the parts of jw_demo: inverter chains, and the two rings of 6/4 stages |
+| demo/chains.py, demo/rings.py | the parts of jw_demo: inverter chains, and the two rings of 6/4 stages with a jw_latch_1 on each fire |
 | flow/block.tcl | the OpenROAD flow of jw_demo: floorplan, taps, power grid, placement, routing, fill |
 | flow/def2gds.py | the block's GDS, from its DEF and the cells' GDS |
 | benches/ | ngspice decks that `signoff` runs on the extracted netlists |

@@ -13,11 +13,12 @@ is one description in its own module.
 | part | module | what it holds |
 |---|---|---|
 | chains | demo/chains.py | four chains of 32 jw_inv_1 between block pins |
-| rings | demo/rings.py | the two rings of the "Six-Four GasP" handout's ringOf10: ten 6/4 stages with one jw_gasp64_f and nine jw_gasp64_e, and ten with one jw_gasp64_e and nine jw_gasp64_f |
+| rings | demo/rings.py | the two rings of the "Six-Four GasP" handout's ringOf10: ten 6/4 stages with one jw_gasp64_f and nine jw_gasp64_e, and ten with one jw_gasp64_e and nine jw_gasp64_f; each stage's fire drives a jw_latch_1 |
 
 Master clear comes in on the pin mc and is buffered by two jw_inv_1 before it reaches the twenty
-stages. The fire of each ring's first stage leaves the block through a jw_inv_1. The data latches of
-the rings come with jw_latch_1.
+stages. Each stage's latch takes its D from the latch of the stage before, so one data bit passes
+round each ring. The fire of each ring's first stage and the Q of its first latch leave the block
+through a jw_inv_1 each.
 
 ## The flow
 
@@ -39,14 +40,16 @@ You build the block with `make block`. The flow runs these steps.
 
 | figure | value |
 |---|---|
-| die | 115.2 x 33.6 um |
-| core | 111.36 x 26.88 um, 8 rows of 232 sites |
-| jw_inv_1 | 132 |
+| die | 142.08 x 33.6 um |
+| core | 138.24 x 26.88 um, 8 rows of 288 sites |
+| jw_inv_1 | 134 |
 | jw_gasp64_e, jw_gasp64_f | 10, 10 |
-| jw_tap | 46 |
-| jw_fill_4, jw_fill_2, jw_fill_1 | 181, 38, 38 |
-| instances | 455 |
+| jw_latch_1 | 20 |
+| jw_tap | 51 |
+| jw_fill_4, jw_fill_2, jw_fill_1 | 232, 42, 38 |
+| instances | 537 |
 | widest gap between taps | 35.52 um |
 | routed check | pass: DRC clean, LVS matches |
 
-These figures come from `make block` and `signoff run signoff/jetway.toml` at commit 3367946.
+These figures come from `make block` on the commit that added jw_latch_1 to the rings, and
+`signoff run signoff/jetway.toml` passed its routed check on the same build.

@@ -37,7 +37,7 @@ All grids are in jetway/char/grids.py.
 
 | pin class | pins | input slews (ns) | loads (pF) | max_capacitance (pF) |
 |---|---|---|---|---|
-| drive1 | jw_inv_1 Y | 0.01, 0.03, 0.08, 0.2, 0.5 | 0.001, 0.004, 0.012, 0.035, 0.1 | 0.1 |
+| drive1 | jw_inv_1 Y, jw_latch_1 Q | 0.01, 0.03, 0.08, 0.2, 0.5 | 0.001, 0.004, 0.012, 0.035, 0.1 | 0.1 |
 | fire | fire of jw_gasp64_e and jw_gasp64_f | 0.01, 0.03, 0.08, 0.2, 0.5 | 0.0005, 0.001, 0.002, 0.0035, 0.005 | 0.005 |
 
 The fire pin's max_capacitance is the template's fire load: one fire amplifier or two latches.
@@ -64,6 +64,13 @@ leakage figure. Five of the eight states remain in each form:
 |---|---|
 | jw_gasp64_e | the state that fires (pred HI, succ and mc LO), and mc HI with pred HI, where mc drains the held pred |
 | jw_gasp64_f | the state that fires, and mc HI with pred LO, where mc fills the held pred |
+
+## How the latch is modelled
+
+jw_latch_1 has a Liberty `latch` group with fire as enable and D as data. Its arcs are D to Q while
+fire is HI, and fire rising to Q. Setup and hold of D to fire falling and the least HI pulse of fire
+are one-point tables at a stated slew of 0.03 ns on both pins. doc/latch.md gives the figures and
+how the bisection judges the cell.
 
 ## Key figures
 
