@@ -69,15 +69,15 @@ never committed.
 
 ## Times
 
-These are the stage times that `.ci/run` printed on a clean clone of commit 62e4a12, with an empty
-HOME, held to two cores by `taskset -c 0,1`. The whole run took 317 s. The limit is 60 minutes.
+These are the stage times that `.ci/run` printed on a clean clone of commit 1dbb296, with an empty
+HOME, held to two cores by `taskset -c 0,1`. The whole run took 438 s. The limit is 60 minutes.
 
 | stage | time |
 |---|---|
-| setup | 15 s |
-| tests | 27 s |
-| build | 4 s |
-| liberty | 175 s |
-| block | 8 s |
-| signoff | 87 s |
-| loops | 1 s |
+| setup | 12 s |
+| tests | 85 s |
+| build | 5 s |
+| liberty | 240 s |
+| block | 11 s |
+| signoff | 83 s |
+| loops | 2 s |

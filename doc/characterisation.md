@@ -127,13 +127,12 @@ the rise and the fall energy is what the sign-off compares, and it is positive.
 ## Cost
 
 The characteriser prints its ngspice CPU time for each corner. The stated limit is 10 CPU-minutes
-for the whole library at both corners. The clean-clone CI run of commit 2478ba2 on two cores printed
-these times:
+for the whole library at both corners. These are the times that clean-clone CI runs on two cores
+printed:
 
-| corner | CPU time (min) | wall time (s) |
-|---|---|---|
-| tt | 3.01 | 91 |
-| ss | 2.72 | 82 |
+| commit | cells with logic | tt CPU (min) | ss CPU (min) | both corners (min) |
+|---|---|---|---|---|
+| 2478ba2 | jw_inv_1, jw_gasp64_e, jw_gasp64_f | 3.01 | 2.72 | 5.73 |
+| 1dbb296 | the same and jw_latch_1 | 4.20 | 3.53 | 7.72 |
 
-The two corners together took 5.73 CPU-minutes for three cells with logic. Each further cell adds
-to that, so the limit will bind before the library is complete.
+Each further cell adds to that, so the limit will bind before the library is complete.
