@@ -67,28 +67,32 @@ def held(pin, level, vdd):
 
 
 def driven(pin):
-    """The pin's ramp source, from v0 to v1 after t1, from parameters."""
-    return f"v{pin.lower()} {pin.lower()} 0 pwl(0 {{v0}} {{t1}} {{v0}} {{t1+ramp}} {{v1}})"
+    """The pin's ramp source; each run sets its points."""
+    return f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 1e-10 0 2e-10 0)"
+
+
+def pwl(pin, points):
+    """Set a PWL source's (time in ns, level in V) points for the next run."""
+    text = " ".join(f"{_number(t * NS)} {v:g}" for t, v in points)
+    return f"alter @v{pin.lower()}[pwl] = [ {text} ]"
 
 
 def _number(value):
     return f"{value:.6g}"
 
 
-def point_lines(point, input_edge, vdd):
-    """Set the parameters of one edge at a point and run it from the operating point; a separate
-    run for each edge, so that no edge starts from a state that the other left half settled."""
-    levels = (0, vdd) if input_edge == "rise" else (vdd, 0)
-    return [f"alterparam v0={levels[0]:g}",
-            f"alterparam v1={levels[1]:g}",
-            f"alterparam ramp={_number(point.ramp * NS)}",
-            f"alterparam t1={_number(START_NS * NS)}",
-            f"alterparam cload={_number(point.load_pf * PF)}",
-            "reset",
-            f"tran {_number(point.step * NS)} {_number(point.stop * NS)} 0 {_number(point.step * NS)}"]
+def run_line(point):
+    return f"tran {_number(point.step * NS)} {_number(point.stop * NS)} 0 {_number(point.step * NS)}"
 
 
-PARAMETERS = ".param v0=0 v1=1 ramp=1e-11 t1=1e-10 cload=1e-15"
+def point_lines(point, input_edge, vdd, pin, load=True):
+    """Set one edge of the pin at a point and run it from the operating point; a separate run for
+    each edge, so that no edge starts from a state that the other left half settled."""
+    v0, v1 = (0, vdd) if input_edge == "rise" else (vdd, 0)
+    lines = [pwl(pin, [(0, v0), (point.start, v0), (point.start + point.ramp, v1)])]
+    if load:
+        lines.append(f"alter cload = {_number(point.load_pf * PF)}")
+    return lines + [run_line(point)]
 
 
 def edges(sense):
@@ -104,12 +108,11 @@ def arc(cell, ports, netlist, corner, related, output, side, sense, points):
     """Deck text and the names it echoes for one arc over its points."""
     vdd = corner["vdd"]
     lines = header(corner, netlist, f"{cell} {related} to {output} at {corner['name']}")
-    lines.append(PARAMETERS)
     lines.append(instance(cell, ports))
     lines += supplies()
     lines.append(driven(related))
     lines += [held(pin, level, vdd) for pin, level in side.items()]
-    lines.append(f"cload {output.lower()} 0 {{cload}}")
+    lines.append(f"cload {output.lower()} 0 1e-15")
     lines.append(".control")
     names = []
     half = vdd * grids.DELAY_THRESHOLD
@@ -119,7 +122,7 @@ def arc(cell, ports, netlist, corner, related, output, side, sense, points):
         td = _number(point.start * NS)
         end = _number(point.end * NS)
         for e, (input_edge, output_edge) in enumerate(zip(("rise", "fall"), edges(sense)), 1):
-            lines += point_lines(point, input_edge, vdd)
+            lines += point_lines(point, input_edge, vdd, related)
             if output_edge == "rise":
                 slew = f"trig v({out}) val={low:g} rise=1 td={td} targ v({out}) val={high:g} rise=1 td={td}"
             else:
@@ -145,7 +148,6 @@ def capacitance(cell, ports, netlist, corner, pin, side, output_loads, point):
     """Deck text and names for the charge into one input pin as it rises and as it falls."""
     vdd = corner["vdd"]
     lines = header(corner, netlist, f"{cell} capacitance of {pin} at {corner['name']}")
-    lines.append(PARAMETERS)
     lines.append(instance(cell, ports))
     lines += supplies()
     lines.append(driven(pin))
@@ -154,7 +156,7 @@ def capacitance(cell, ports, netlist, corner, pin, side, output_loads, point):
     lines.append(".control")
     names = []
     for e, input_edge in enumerate(("rise", "fall"), 1):
-        lines += point_lines(point, input_edge, vdd)
+        lines += point_lines(point, input_edge, vdd, pin, load=False)
         name = f"q{e}"
         lines.append(f"meas tran {name} integ i(v{pin.lower()}) from={_number(START_NS * NS)} "
                      f"to={_number(point.end * NS)}")

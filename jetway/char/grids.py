@@ -25,7 +25,7 @@ PF = 1e-12
 NW = 1e-9
 
 # first input edge, after the operating point
-START_NS = 0.1
+START_NS = 0.05
 
 # run a little past the last measure, which a time step can overshoot
 END_MARGIN_NS = 0.01
@@ -48,7 +48,7 @@ SETTLE_NS_PER_PF = 30.0
 
 # largest time step as a share of the input ramp, never above this many ns
 STEP_SHARE = 1 / 4
-STEP_MAX_NS = 0.002
+STEP_MAX_NS = 0.004
 
 # input pin capacitance: taken at this slew, with the class's second load
 CAPACITANCE_SLEW_NS = 0.03

@@ -40,14 +40,11 @@ def enable_arc(cell, ports, netlist, corner, latch, points):
     close = decks.START_NS
     move = close + grids.LATCH_STEP_NS
     lines = header(corner, netlist, f"{cell} {enable} to {output} at {corner['name']}")
-    lines.append(".param d0=0 d1=1 ramp=1e-11 t1=1e-9 cload=1e-15")
     lines.append(instance(cell, ports))
     lines += supplies()
-    lines.append(f"v{enable} {enable} 0 pwl(0 {{vdd}} {_number(close * NS)} {{vdd}} "
-                 f"{_number((close + fast) * NS)} 0 {{t1}} 0 {{t1+ramp}} {{vdd}})")
-    lines.append(f"v{data} {data} 0 pwl(0 {{d0}} {_number(move * NS)} {{d0}} "
-                 f"{_number((move + fast) * NS)} {{d1}})")
-    lines.append(f"cload {output} 0 {{cload}}")
+    lines.append(decks.driven(enable))
+    lines.append(decks.driven(data))
+    lines.append(f"cload {output} 0 1e-15")
     lines.append(".control")
     names = []
     half = vdd * grids.DELAY_THRESHOLD
@@ -58,10 +55,10 @@ def enable_arc(cell, ports, netlist, corner, latch, points):
         td, end = _number(point.start * NS), _number(point.end * NS)
         for e, edge in enumerate(("rise", "fall"), 1):
             old, new = (0, vdd) if edge == "rise" else (vdd, 0)
-            lines += [f"alterparam d0={old:g}", f"alterparam d1={new:g}",
-                      f"alterparam ramp={_number(point.ramp * NS)}", f"alterparam t1={td}",
-                      f"alterparam cload={_number(point.load_pf * PF)}", "reset",
-                      f"tran {_number(point.step * NS)} {_number(point.stop * NS)} 0 {_number(point.step * NS)}"]
+            lines += [decks.pwl(enable, [(0, vdd), (close, vdd), (close + fast, 0), (point.start, 0),
+                                         (point.start + point.ramp, vdd)]),
+                      decks.pwl(data, [(0, old), (move, old), (move + fast, new)]),
+                      f"alter cload = {_number(point.load_pf * PF)}", decks.run_line(point)]
             if edge == "rise":
                 slew = f"trig v({output}) val={low:g} rise=1 td={td} targ v({output}) val={high:g} rise=1 td={td}"
             else:

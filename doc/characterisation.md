@@ -74,18 +74,18 @@ how the bisection judges the cell.
 
 ## Key figures
 
-Delays at a slew of 0.03 ns, from the Liberty of commit 2478ba2. The load is 0.012 pF on jw_inv_1
-and 0.005 pF on fire.
+Delays at a slew of 0.03 ns, from the Liberty committed with this page. The load is 0.012 pF on
+jw_inv_1 and 0.005 pF on fire.
 
 | cell | arc | tt rise (ps) | tt fall (ps) | ss rise (ps) | ss fall (ps) |
 |---|---|---|---|---|---|
 | jw_inv_1 | A to Y | 54.8 | 47.4 | 79.5 | 70.5 |
 | jw_gasp64_e | pred to fire | 219.9 | 269.0 | 349.7 | 435.7 |
-| jw_gasp64_e | succ to fire | 169.8 | 185.4 | 269.1 | 300.7 |
-| jw_gasp64_e | mc to fire | 185.6 | 209.8 | 292.0 | 340.1 |
+| jw_gasp64_e | succ to fire | 169.9 | 185.4 | 269.1 | 300.7 |
+| jw_gasp64_e | mc to fire | 185.7 | 209.7 | 292.0 | 340.1 |
 | jw_gasp64_f | pred to fire | 237.8 | 291.8 | 379.2 | 474.0 |
 | jw_gasp64_f | succ to fire | 179.4 | 195.1 | 284.7 | 317.0 |
-| jw_gasp64_f | mc to fire | 191.6 | 216.1 | 301.9 | 351.1 |
+| jw_gasp64_f | mc to fire | 191.7 | 216.1 | 301.9 | 351.1 |
 
 Pin capacitance and leakage from the same Liberty:
 

@@ -81,7 +81,7 @@ from the kit's Liberty tables at the same point, not simulated.
 | tt | fire to Q rise | 188.2 | 133.7 | 0.711 |
 | tt | fire to Q fall | 193.4 | 180.6 | 0.934 |
 | ss | D to Q rise | 329.7 | 249.7 | 0.757 |
-| ss | D to Q fall | 292.4 | 286.2 | 0.979 |
+| ss | D to Q fall | 292.4 | 286.1 | 0.978 |
 | ss | fire to Q rise | 289.6 | 213.9 | 0.739 |
 | ss | fire to Q fall | 301.9 | 286.6 | 0.950 |
 
