@@ -134,5 +134,12 @@ printed:
 |---|---|---|---|---|
 | 2478ba2 | jw_inv_1, jw_gasp64_e, jw_gasp64_f | 3.01 | 2.72 | 5.73 |
 | 1dbb296 | the same and jw_latch_1 | 4.20 | 3.53 | 7.72 |
+| 3190358 | the same four | 1.84 | 2.12 | 3.96 |
 
-Each further cell adds to that, so the limit will bind before the library is complete.
+Commit 3190358 sets each run's sources with `alter` instead of re-reading the deck, and takes a
+largest time step of 4 ps instead of 2 ps. At tt its delay and slew tables differ from the earlier ones by at most
+0.3 ps.
+
+The CPU time of one commit varies from run to run on a shared machine. The code of 1dbb296 also
+took 9.55 minutes in the CI run of commit 4f42731, which changed only documents. Each further cell
+adds to the time.
