@@ -23,8 +23,6 @@ def family_of(cell):
     raise KeyError(f"no family holds the cell {cell}")
 
 
-
-
 def circuits():
     """Every cell's Circuit, by name."""
     found = {}
@@ -50,10 +48,9 @@ def build(view, cell):
         out.write_text(circuit.cdl(c, generator))
     elif view == "v":
         liberty = ROOT / SPECIFY_LIBERTY
-        timed = bool(c.function or c.latch)
-        if timed and not liberty.exists():
+        if c.logic and not liberty.exists():
             raise FileNotFoundError(f"{liberty} is not built: the Verilog delays come from it")
-        paths = specify.paths(liberty, c) if timed else None
+        paths = specify.paths(liberty, c) if c.logic else None
         out.write_text(circuit.verilog(c, f"{generator}, delays from {SPECIFY_LIBERTY}" if paths else generator, paths))
     elif view == "lef":
         gds = ROOT / OUT["gds"].format(cell=cell)
@@ -67,7 +64,7 @@ if __name__ == "__main__":
     if len(sys.argv) == 2 and sys.argv[1] == "cells":
         print(" ".join(cells()))
     elif len(sys.argv) == 2 and sys.argv[1] == "logic":
-        print(" ".join(name for name, c in circuits().items() if c.function or c.latch))
+        print(" ".join(name for name, c in circuits().items() if c.logic))
     elif len(sys.argv) == 3 and sys.argv[1] in OUT:
         build(sys.argv[1], sys.argv[2])
     else:

@@ -38,6 +38,11 @@ class Circuit:
     lef_class: str = "CORE"   # CORE, CORE WELLTAP (jw_tap) or CORE SPACER (fill)
 
     @property
+    def logic(self):
+        """True for a cell with a function or a latch, which the characteriser times."""
+        return bool(self.function or self.latch)
+
+    @property
     def ports(self):
         """Port order of the CDL subcircuit and the LEF: signals as listed, then VDD and VSS."""
         return list(self.inputs) + list(self.outputs) + list(self.inouts) + ["VDD", "VSS"]

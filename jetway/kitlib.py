@@ -250,6 +250,21 @@ class Cell:
             return output_edge
         raise LibertyError(f"{where}: timing_sense {sense} has no single input edge")
 
+    def constraint(self, pin, timing_type):
+        """The values of a pin's one constraint group of this timing_type, rise and fall, in seconds."""
+        where = self._where(f"pin {pin}", timing_type)
+        groups = [timing for timing in self.pin(pin).subgroups("timing")
+                  if timing.attributes.get("timing_type") == [timing_type]]
+        if len(groups) != 1:
+            raise LibertyError(f"{where}: {len(groups)} timing groups")
+        values = []
+        for kind in ("rise_constraint", "fall_constraint"):
+            for table in groups[0].subgroups(kind):
+                values += _numbers(table.attribute("values", where), where)
+        if not values:
+            raise LibertyError(f"{where}: no constraint values")
+        return [value * self.time for value in values]
+
     def table(self, related, output, kind):
         """One table (cell_rise, cell_fall, rise_transition, fall_transition) as a Table in seconds."""
         if kind not in TABLES:

@@ -18,6 +18,8 @@ CAP = r.snap(HALF_CUT + r.M1_c1)                   # Metal1 beyond a contact's c
 CUT_LANE = r.snap(CAP + r.M1_b + r.M1_a / 2)       # a contact capped along y to the next line
 BESIDE = r.snap(2 * HALF_CUT + r.M1_b)             # a contact column to the nearest contact beside it
 SUPPLY = ("VSS", "VDD")
+HALF_WIRE = r.snap(r.M1_a / 2)
+HALF_GATE = r.snap(r.L_MIN / 2)
 
 
 @dataclasses.dataclass
@@ -197,3 +199,58 @@ def poly_contact(cell, x, y, along="x"):
     cell.box("Cont", r.snap(x - HALF_CUT), r.snap(y - HALF_CUT), r.snap(x + HALF_CUT), r.snap(y + HALF_CUT))
     a, b = (CAP, HALF_CUT) if along == "x" else (HALF_CUT, CAP)
     cell.box("Metal1", r.snap(x - a), r.snap(y - b), r.snap(x + a), r.snap(y + b))
+
+
+class Router:
+    """Wires of one cell, placed by its plan's positions."""
+
+    def __init__(self, cell, plan):
+        self.cell, self.plan = cell, plan
+
+    def x(self, name):
+        return self.plan.at[name]
+
+    def cut(self, name):
+        return self.plan.cuts[name]
+
+    def m1h(self, y, x0, x1):
+        """A Metal1 line, grown by half its width at both ends."""
+        hline(self.cell, "Metal1", y, r.snap(min(x0, x1) - HALF_WIRE), r.snap(max(x0, x1) + HALF_WIRE))
+
+    def m1v(self, x, y0, y1):
+        vline(self.cell, "Metal1", x, r.snap(min(y0, y1) - HALF_WIRE), r.snap(max(y0, y1) + HALF_WIRE))
+
+    def polyh(self, y, x0, x1):
+        hline(self.cell, "GatPoly", y, x0, x1)
+
+    def polyv(self, x, y0, y1, w=r.L_MIN):
+        vline(self.cell, "GatPoly", x, y0, y1, w)
+
+    def pc(self, x, y, along="x"):
+        poly_contact(self.cell, x, y, along)
+
+    def gate(self, name):
+        return next(i for c in self.plan.columns for i in (c.n, c.p) if isinstance(i, Gate) and i.name == name)
+
+    def gate_to(self, name, y):
+        """Run a gate's poly from its end cap on to y, at the gate's own length."""
+        x, y0, y1 = self.plan.polys[name]
+        self.polyv(x, min(r.snap(y - HALF_GATE), y0), max(r.snap(y + HALF_GATE), y1), self.gate(name).l)
+
+    def stub(self, name, y):
+        """Run a contact column's Metal1 on to y."""
+        x0, y0, x1, y1 = self.cut(name)
+        self.cell.box("Metal1", x0, min(y0, r.snap(y - HALF_WIRE)), x1, max(y1, r.snap(y + HALF_WIRE)))
+
+    def strap(self, n, p):
+        """Join an NMOS and a PMOS contact column."""
+        vline(self.cell, "Metal1", self.x(n), self.cut(n)[1], self.cut(p)[3])
+
+    def pin(self, net, x, y, reach=None):
+        """A pin pad: the library's Via1 pad on a track, centred on a Metal2 track, widened along x to
+        reach (the same net's Metal1 beside it, so that no notch is left between)."""
+        px, py = T.via1_pad
+        x0, x1 = r.snap(x - px / 2), r.snap(x + px / 2)
+        if reach is not None:
+            x0, x1 = min(x0, reach), max(x1, reach)
+        self.cell.pin_box(net, "Metal1", x0, r.snap(y - py / 2), x1, r.snap(y + py / 2), label_at=(x, y))

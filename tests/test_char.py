@@ -1,13 +1,14 @@
 """Tests of the characteriser."""
 
-import math
 import pathlib
 import re
 import shutil
 
 import pytest
 
-from jetway import build, circuit, kitlib
+import schematic
+
+from jetway import build, kitlib
 from jetway.char import bisection, characterise, decks, grids, liberty, logic, sim, specify
 from jetway.char.sim import CharacterisationError
 
@@ -181,22 +182,11 @@ def test_subcircuit_ports_continued():
 
 
 # One arc by ngspice -----------------------------------------------------------------------------
-def simulation_netlist(folder):
-    """jw_inv_1's CDL from its circuit, each device a call of the kit's MOS subcircuit."""
-    text = circuit.cdl(build.circuits()["jw_inv_1"], GENERATOR)
-
-    # rename M devices to X: ngspice finds no MOS model under the kit's subcircuit names
-    lines = ["X" + line if line.startswith("M") else line for line in text.splitlines()]
-    path = folder / "jw_inv_1.spice"
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
 def test_arc_by_ngspice(tmp_path):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     kit = sim.kit()
     print(f"kit {kit}")
-    netlist = simulation_netlist(tmp_path)
+    netlist = schematic.netlist("jw_inv_1", tmp_path, GENERATOR)
     corner = sim.corners()["tt"]
     expression = build.circuits()["jw_inv_1"].function["Y"]
     sense = logic.sense(expression, "A")

@@ -8,7 +8,9 @@ import subprocess
 
 import pytest
 
-from jetway import build, circuit
+import schematic
+
+from jetway import build
 from jetway.char import characterise, decks, logic, sim
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -42,20 +44,6 @@ STOP_NS = 3.6
 STEP_DIVISOR = 10
 
 RUN_TIMEOUT_S = 120
-
-
-def schematic(folder):
-    """jw_inv_1's CDL, written to folder, with its devices called from X lines."""
-    text = circuit.cdl(build.circuits()[CELL], GENERATOR)
-
-    # call the kit's devices from X lines: sg13_lv_nmos and sg13_lv_pmos are subcircuits,
-    # and ngspice finds no model for the CDL's M lines
-    lines = [f"X{line[1:]}" if line[:1] in "Mm" else line for line in text.splitlines()]
-    if not any(line.startswith("X") for line in lines):
-        raise ValueError(f"{CELL}'s CDL has no device")
-    path = folder / f"{CELL}.spice"
-    path.write_text("\n".join(lines) + "\n")
-    return path
 
 
 def models():
@@ -152,7 +140,7 @@ def device(kind):
 
 def test_input_capacitance_against_gate_area(tmp_path):
     corner = sim.corners()["tt"]
-    cell = characterised(corner, tmp_path / "char", schematic(tmp_path))
+    cell = characterised(corner, tmp_path / "char", schematic.netlist(CELL, tmp_path, GENERATOR))
     (pin,) = [pin for pin in cell.pins if pin.name == "A"]
 
     parameters = (models() / "sg13g2_moslv_parm.lib").read_text()
@@ -181,7 +169,7 @@ def test_input_capacitance_against_gate_area(tmp_path):
 def test_delay_against_finer_deck(tmp_path):
     corner = sim.corners()[DELAY_CORNER]
     vdd = corner["vdd"]
-    netlist = schematic(tmp_path)
+    netlist = schematic.netlist(CELL, tmp_path, GENERATOR)
     inverter = build.circuits()[CELL]
     (related,), (output,) = inverter.inputs, inverter.outputs
     expression = inverter.function[output]
@@ -243,7 +231,7 @@ def test_leakage_against_off_current(tmp_path):
     vdd = corner["vdd"]
     inverter = build.circuits()[CELL]
     (related,) = inverter.inputs
-    cell = characterised(corner, tmp_path / "char", schematic(tmp_path))
+    cell = characterised(corner, tmp_path / "char", schematic.netlist(CELL, tmp_path, GENERATOR))
     (leakage,) = [nw for state, nw in cell.leakage if state == {related: 0}]
 
     # bias the nmos off and the pmos on

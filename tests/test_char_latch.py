@@ -6,7 +6,9 @@ import re
 
 import pytest
 
-from jetway import build, circuit, kitlib
+import schematic
+
+from jetway import build, kitlib
 from jetway.char import characterise, decks, grids, latch, liberty, sim, specify
 from jetway.char.sim import CharacterisationError
 
@@ -26,23 +28,9 @@ PAST_END_NS = 1.0
 SHARE = 1e-6
 
 
-def schematic(folder):
-    """jw_latch_1's CDL, written to folder, with its devices called from X lines."""
-    text = circuit.cdl(build.circuits()[CELL], GENERATOR)
-
-    # call the kit's devices from X lines: sg13_lv_nmos and sg13_lv_pmos are subcircuits,
-    # and ngspice finds no model for the CDL's M lines
-    lines = [f"X{line[1:]}" if line[:1] in "Mm" else line for line in text.splitlines()]
-    if not any(line.startswith("X") for line in lines):
-        raise ValueError(f"{CELL}'s CDL has no device")
-    path = folder / f"{CELL}.spice"
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
 def setting(folder):
     """Netlist, ports, corner and latch dict of one run."""
-    netlist = schematic(folder)
+    netlist = schematic.netlist(CELL, folder, GENERATOR)
     return netlist, sim.subcircuit_ports(netlist, CELL), sim.corners()[CORNER], build.circuits()[CELL].latch
 
 
@@ -229,7 +217,8 @@ def specify_lines(folder, name, corner, cell):
 def test_liberty_and_specify(tmp_path):
     corner = sim.corners()[CORNER]
     circuits = {CELL: build.circuits()[CELL]}
-    library = characterise.Library(corner, circuits, {CELL: 1.0}, {CELL: schematic(tmp_path)}, tmp_path)
+    netlists = {CELL: schematic.netlist(CELL, tmp_path, GENERATOR)}
+    library = characterise.Library(corner, circuits, {CELL: 1.0}, netlists, tmp_path)
     print(f"characterising {CELL} at {CORNER} on {os.cpu_count()} workers")
     (cell,) = library.run([CELL], workers=os.cpu_count())
     constraints = cell.constraints

@@ -3,7 +3,7 @@
 from jetway import rules as r
 from jetway.draw import Cell
 from jetway.strips import (BESIDE, CAP, CUT_LANE, HALF_CUT, LANE_PITCH, POLY_PAD, Column as C, Gate as G, Node as N,
-                           Plan, hline, poly_contact, vline)
+                           Plan, Router, hline, vline)
 from jetway.template import T
 
 from .circuit import CELLS
@@ -92,57 +92,6 @@ def columns(c, form):
         C(g("MKIN", "KI", pads=True), g("MKIP", "KI.p", pads=True)),
         C(N("succ_bar", "KI.dn"), N("succ_bar", "KI.dp")),
     ]
-
-
-class Router:
-    """Wires of one stage, placed by the plan's positions."""
-
-    def __init__(self, cell, plan):
-        self.cell, self.plan = cell, plan
-
-    def x(self, name):
-        return self.plan.at[name]
-
-    def cut(self, name):
-        return self.plan.cuts[name]
-
-    def m1h(self, y, x0, x1):
-        """A Metal1 line, grown by half its width at both ends."""
-        hline(self.cell, "Metal1", y, r.snap(min(x0, x1) - HW), r.snap(max(x0, x1) + HW))
-
-    def m1v(self, x, y0, y1):
-        vline(self.cell, "Metal1", x, r.snap(min(y0, y1) - HW), r.snap(max(y0, y1) + HW))
-
-    def polyh(self, y, x0, x1):
-        hline(self.cell, "GatPoly", y, x0, x1)
-
-    def polyv(self, x, y0, y1, w=r.L_MIN):
-        vline(self.cell, "GatPoly", x, y0, y1, w)
-
-    def pc(self, x, y, along="x"):
-        poly_contact(self.cell, x, y, along)
-
-    def gate(self, name):
-        return next(i for c in self.plan.columns for i in (c.n, c.p) if isinstance(i, G) and i.name == name)
-
-    def gate_to(self, name, y):
-        """Run a gate's poly from its end cap on to y, at the gate's own length."""
-        x, y0, y1 = self.plan.polys[name]
-        self.polyv(x, min(r.snap(y - HL), y0), max(r.snap(y + HL), y1), self.gate(name).l)
-
-    def stub(self, name, y):
-        """Run a contact column's Metal1 on to y."""
-        x0, y0, x1, y1 = self.cut(name)
-        self.cell.box("Metal1", x0, min(y0, r.snap(y - HW)), x1, max(y1, r.snap(y + HW)))
-
-    def pin(self, net, x, y, reach=None):
-        """A pin pad: the library's Via1 pad on a track, centred on a Metal2 track, widened along x to
-        reach (the same net's Metal1 beside it, so that no notch is left between)."""
-        px, py = T.via1_pad
-        x0, x1 = r.snap(x - px / 2), r.snap(x + px / 2)
-        if reach is not None:
-            x0, x1 = min(x0, reach), max(x1, reach)
-        self.cell.pin_box(net, "Metal1", x0, r.snap(y - py / 2), x1, r.snap(y + py / 2), label_at=(x, y))
 
 
 def route(cell, plan, form):

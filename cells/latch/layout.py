@@ -2,13 +2,11 @@
 
 from jetway import rules as r
 from jetway.draw import Cell
-from jetway.strips import (BESIDE, CAP, LANE_PITCH, POLY_PAD, Column as C, Gate as G, Node as N, Plan, hline,
-                           poly_contact, vline)
+from jetway.strips import BESIDE, CAP, LANE_PITCH, POLY_PAD, Column as C, Gate as G, Node as N, Plan, Router
 from jetway.template import T
 
 from .circuit import CELLS
 
-HW = r.snap(r.M1_a / 2)
 HP = r.snap(POLY_PAD / 2)
 HL = r.snap(r.L_MIN / 2)
 PADS = r.snap(POLY_PAD + r.Gat_b)
@@ -88,57 +86,6 @@ LEAST = {
     # the store contacts on IF keep M1.b to the store_bar strap
     "IF.dn": ("IF", BESIDE),
 }
-
-
-class Router:
-    """Wires of the latch, placed by the plan's positions."""
-
-    def __init__(self, cell, plan):
-        self.cell, self.plan = cell, plan
-
-    def x(self, name):
-        return self.plan.at[name]
-
-    def cut(self, name):
-        return self.plan.cuts[name]
-
-    def m1h(self, y, x0, x1):
-        """A Metal1 line, grown by half its width at both ends."""
-        hline(self.cell, "Metal1", y, r.snap(min(x0, x1) - HW), r.snap(max(x0, x1) + HW))
-
-    def m1v(self, x, y0, y1):
-        vline(self.cell, "Metal1", x, r.snap(min(y0, y1) - HW), r.snap(max(y0, y1) + HW))
-
-    def polyh(self, y, x0, x1):
-        hline(self.cell, "GatPoly", y, x0, x1)
-
-    def polyv(self, x, y0, y1):
-        vline(self.cell, "GatPoly", x, y0, y1)
-
-    def pc(self, x, y, along="x"):
-        poly_contact(self.cell, x, y, along)
-
-    def gate_to(self, name, y):
-        """Run a gate's poly from its end cap on to y."""
-        x, y0, y1 = self.plan.polys[name]
-        self.polyv(x, min(r.snap(y - HL), y0), max(r.snap(y + HL), y1))
-
-    def stub(self, name, y):
-        """Run a contact column's Metal1 on to y."""
-        x0, y0, x1, y1 = self.cut(name)
-        self.cell.box("Metal1", x0, min(y0, r.snap(y - HW)), x1, max(y1, r.snap(y + HW)))
-
-    def strap(self, n, p):
-        """Join an NMOS and a PMOS contact column."""
-        vline(self.cell, "Metal1", self.x(n), self.cut(n)[1], self.cut(p)[3])
-
-    def pin(self, net, x, y, reach=None):
-        """A pin pad: the library's Via1 pad on a track, centred on a Metal2 track, widened along x to reach."""
-        px, py = T.via1_pad
-        x0, x1 = r.snap(x - px / 2), r.snap(x + px / 2)
-        if reach is not None:
-            x0, x1 = min(x0, reach), max(x1, reach)
-        self.cell.pin_box(net, "Metal1", x0, r.snap(y - py / 2), x1, r.snap(y + py / 2), label_at=(x, y))
 
 
 def route(cell, plan):

@@ -1,16 +1,12 @@
 """Characterisation of the library at one corner."""
 
-import dataclasses
-import pathlib
-
 import concurrent.futures
+import dataclasses
 import os
+import pathlib
 
 from . import decks, grids, latch, logic, sim
 from .sim import CharacterisationError
-
-FIGHT_A = grids.FIGHT_A
-SETTLED = grids.SETTLED
 
 
 @dataclasses.dataclass
@@ -78,7 +74,7 @@ def point_figures(values, k, point, vdd, sense, deck):
     for e, output_edge in enumerate(edges, 1):
         settled = values[f"v{e}_{k}"] / vdd
         target = 1 if output_edge == "rise" else 0
-        if abs(settled - target) > SETTLED:
+        if abs(settled - target) > grids.SETTLED:
             raise CharacterisationError(f"{deck}: point {k}: the output ends at {settled:.3f} of the swing, "
                                         f"not settled {output_edge}")
         delay = values[f"d{e}_{k}"] / decks.NS
@@ -227,7 +223,7 @@ class Library:
             elif kind == "leakage":
                 states, watched, inouts = meta
                 for k, state in enumerate(states):
-                    if any(abs(values[f"w{n}_{k}"]) > FIGHT_A for n, pin in enumerate(watched) if pin in inouts):
+                    if any(abs(values[f"w{n}_{k}"]) > grids.FIGHT_A for n, pin in enumerate(watched) if pin in inouts):
                         continue
                     # take the power of every source, the supply's and the held inputs'
                     watts = -values[f"l_{k}"] * vdd - sum(state[pin] * vdd * values[f"w{n}_{k}"]

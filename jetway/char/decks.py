@@ -104,6 +104,31 @@ def edges(sense):
     raise ValueError(f"a {sense} arc has no single output edge for each input edge")
 
 
+def edge_measures(names, e, k, point, vdd, related, input_edge, output, output_edge):
+    """Measure and echo one edge of point k, run e: delay, output slew, the supply's charge and its
+    current at both ends of the window, and the output's level at the end; adds the names."""
+    half = vdd * grids.DELAY_THRESHOLD
+    low, high = vdd * grids.SLEW_LOW, vdd * grids.SLEW_HIGH
+    pin, out = related.lower(), output.lower()
+    td, end = _number(point.start * NS), _number(point.end * NS)
+    first, second = (low, high) if output_edge == "rise" else (high, low)
+    measures = {
+        f"d{e}_{k}": f"trig v({pin}) val={half:g} {input_edge}=1 td={td} "
+                     f"targ v({out}) val={half:g} {output_edge}=1 td={td}",
+        f"s{e}_{k}": f"trig v({out}) val={first:g} {output_edge}=1 td={td} "
+                     f"targ v({out}) val={second:g} {output_edge}=1 td={td}",
+        f"q{e}_{k}": f"integ i(vvdd) from={td} to={end}",
+        f"a{e}_{k}": f"find i(vvdd) at={td}",
+        f"b{e}_{k}": f"find i(vvdd) at={end}",
+        f"v{e}_{k}": f"find v({out}) at={end}",
+    }
+    lines = []
+    for name, measure in measures.items():
+        lines += [f"meas tran {name} {measure}", f'echo "@@ {name} $&{name}"']
+        names.append(name)
+    return lines
+
+
 def arc(cell, ports, netlist, corner, related, output, side, sense, points):
     """Deck text and the names it echoes for one arc over its points."""
     vdd = corner["vdd"]
@@ -115,31 +140,10 @@ def arc(cell, ports, netlist, corner, related, output, side, sense, points):
     lines.append(f"cload {output.lower()} 0 1e-15")
     lines.append(".control")
     names = []
-    half = vdd * grids.DELAY_THRESHOLD
-    low, high = vdd * grids.SLEW_LOW, vdd * grids.SLEW_HIGH
-    pin, out = related.lower(), output.lower()
     for k, point in enumerate(points):
-        td = _number(point.start * NS)
-        end = _number(point.end * NS)
         for e, (input_edge, output_edge) in enumerate(zip(("rise", "fall"), edges(sense)), 1):
             lines += point_lines(point, input_edge, vdd, related)
-            if output_edge == "rise":
-                slew = f"trig v({out}) val={low:g} rise=1 td={td} targ v({out}) val={high:g} rise=1 td={td}"
-            else:
-                slew = f"trig v({out}) val={high:g} fall=1 td={td} targ v({out}) val={low:g} fall=1 td={td}"
-            measures = {
-                f"d{e}_{k}": f"trig v({pin}) val={half:g} {input_edge}=1 td={td} "
-                             f"targ v({out}) val={half:g} {output_edge}=1 td={td}",
-                f"s{e}_{k}": slew,
-                f"q{e}_{k}": f"integ i(vvdd) from={td} to={end}",
-                f"a{e}_{k}": f"find i(vvdd) at={td}",
-                f"b{e}_{k}": f"find i(vvdd) at={end}",
-                f"v{e}_{k}": f"find v({out}) at={end}",
-            }
-            for name, measure in measures.items():
-                lines.append(f"meas tran {name} {measure}")
-                lines.append(f'echo "@@ {name} $&{name}"')
-                names.append(name)
+            lines += edge_measures(names, e, k, point, vdd, related, input_edge, output, output_edge)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", names
 
@@ -158,12 +162,22 @@ def capacitance(cell, ports, netlist, corner, pin, side, output_loads, point):
     for e, input_edge in enumerate(("rise", "fall"), 1):
         lines += point_lines(point, input_edge, vdd, pin, load=False)
         name = f"q{e}"
-        lines.append(f"meas tran {name} integ i(v{pin.lower()}) from={_number(START_NS * NS)} "
+        lines.append(f"meas tran {name} integ i(v{pin.lower()}) from={_number(point.start * NS)} "
                      f"to={_number(point.end * NS)}")
         lines.append(f'echo "@@ {name} $&{name}"')
         names.append(name)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", names
+
+
+def rest_measures(names, k, watched):
+    """Find the operating point of state k and echo the branch currents of the supply and of each
+    watched source; adds the names."""
+    lines = ["op"]
+    for name, source in [(f"l_{k}", "vvdd")] + [(f"w{n}_{k}", f"v{pin.lower()}") for n, pin in enumerate(watched)]:
+        lines += [f"let {name} = {source}#branch", f'echo "@@ {name} $&{name}"']
+        names.append(name)
+    return lines
 
 
 def leakage(cell, ports, netlist, corner, pins, states, watched):
@@ -178,10 +192,6 @@ def leakage(cell, ports, netlist, corner, pins, states, watched):
     names = []
     for k, state in enumerate(states):
         lines += [f"alter v{pin.lower()} dc={level * vdd:g}" for pin, level in state.items()]
-        lines.append("op")
-        for name, source in [(f"l_{k}", "vvdd")] + [(f"w{n}_{k}", f"v{pin.lower()}") for n, pin in enumerate(watched)]:
-            lines.append(f"let {name} = {source}#branch")
-            lines.append(f'echo "@@ {name} $&{name}"')
-            names.append(name)
+        lines += rest_measures(names, k, watched)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", names

@@ -47,34 +47,16 @@ def enable_arc(cell, ports, netlist, corner, latch, points):
     lines.append(f"cload {output} 0 1e-15")
     lines.append(".control")
     names = []
-    half = vdd * grids.DELAY_THRESHOLD
-    low, high = vdd * grids.SLEW_LOW, vdd * grids.SLEW_HIGH
     for k, point in enumerate(points):
         if point.start < move + fast:
             raise CharacterisationError(f"{cell}: the {enable} edge at {point.start} ns comes before the data settles")
-        td, end = _number(point.start * NS), _number(point.end * NS)
         for e, edge in enumerate(("rise", "fall"), 1):
             old, new = (0, vdd) if edge == "rise" else (vdd, 0)
             lines += [decks.pwl(enable, [(0, vdd), (close, vdd), (close + fast, 0), (point.start, 0),
                                          (point.start + point.ramp, vdd)]),
                       decks.pwl(data, [(0, old), (move, old), (move + fast, new)]),
                       f"alter cload = {_number(point.load_pf * PF)}", decks.run_line(point)]
-            if edge == "rise":
-                slew = f"trig v({output}) val={low:g} rise=1 td={td} targ v({output}) val={high:g} rise=1 td={td}"
-            else:
-                slew = f"trig v({output}) val={high:g} fall=1 td={td} targ v({output}) val={low:g} fall=1 td={td}"
-            measures = {
-                f"d{e}_{k}": f"trig v({enable}) val={half:g} rise=1 td={td} targ v({output}) val={half:g} {edge}=1 td={td}",
-                f"s{e}_{k}": slew,
-                f"q{e}_{k}": f"integ i(vvdd) from={td} to={end}",
-                f"a{e}_{k}": f"find i(vvdd) at={td}",
-                f"b{e}_{k}": f"find i(vvdd) at={end}",
-                f"v{e}_{k}": f"find v({output}) at={end}",
-            }
-            for name, measure in measures.items():
-                lines.append(f"meas tran {name} {measure}")
-                lines.append(f'echo "@@ {name} $&{name}"')
-                names.append(name)
+            lines += decks.edge_measures(names, e, k, point, vdd, enable, "rise", output, edge)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", names
 
@@ -101,11 +83,8 @@ def leakage(cell, ports, netlist, corner, latch, watched, stored_level):
     lines.append(".control")
     names = []
     for k, (d, e, q) in enumerate(chosen):
-        lines += [f"alter v{data} dc={d * vdd:g}", f"alter v{enable} dc={e * vdd:g}", "op"]
-        for name, source in [(f"l_{k}", "vvdd")] + [(f"w{n}_{k}", f"v{pin.lower()}") for n, pin in enumerate(watched)]:
-            lines.append(f"let {name} = {source}#branch")
-            lines.append(f'echo "@@ {name} $&{name}"')
-            names.append(name)
+        lines += [f"alter v{data} dc={d * vdd:g}", f"alter v{enable} dc={e * vdd:g}"]
+        lines += decks.rest_measures(names, k, watched)
         lines.append(f"let o_{k} = v({output})")
         lines.append(f'echo "@@ o_{k} $&o_{k}"')
         names.append(f"o_{k}")

@@ -5,22 +5,6 @@ from jetway import kitlib
 from . import grids, logic
 
 
-def _constraint(cell, pin, timing_type):
-    """The larger of a one-point constraint's rise and fall values, in ns."""
-    where = f"{cell.path}: cell {cell.name}, pin {pin}, {timing_type}"
-    groups = [timing for timing in cell.pin(pin).subgroups("timing")
-              if timing.attributes.get("timing_type") == [timing_type]]
-    if len(groups) != 1:
-        raise kitlib.LibertyError(f"{where}: {len(groups)} timing groups")
-    values = []
-    for kind in ("rise_constraint", "fall_constraint"):
-        for table in groups[0].subgroups(kind):
-            values += kitlib._numbers(table.attribute("values", where), where)
-    if not values:
-        raise kitlib.LibertyError(f"{where}: no constraint values")
-    return max(values) * cell.time / grids.NS
-
-
 def latch_paths(liberty, circuit):
     """specify lines of a latch: data and enable to output, setup and hold to the enable's fall, and
     the enable's least HI pulse."""
@@ -31,9 +15,8 @@ def latch_paths(liberty, circuit):
     delays = {}
     for related in (data, enable):
         delays[related] = [cell.table(related, output, f"cell_{edge}")(slew, load) / grids.NS for edge in ("rise", "fall")]
-    setup = _constraint(cell, data, "setup_falling")
-    hold = _constraint(cell, data, "hold_falling")
-    width = _constraint(cell, enable, "min_pulse_width")
+    setup, hold = (max(cell.constraint(data, kind)) / grids.NS for kind in ("setup_falling", "hold_falling"))
+    width = max(cell.constraint(enable, "min_pulse_width")) / grids.NS
     return [f"({data} => {output}) = ({delays[data][0]:.3f}, {delays[data][1]:.3f});",
             f"(posedge {enable} => ({output} +: {data})) = ({delays[enable][0]:.3f}, {delays[enable][1]:.3f});",
             f"$setuphold(negedge {enable}, {data}, {setup:.3f}, {hold:.3f});",
