@@ -47,7 +47,7 @@ SETTLE_NS = 0.6
 SETTLE_NS_PER_PF = 30.0
 
 # largest time step as a share of the input ramp, never above this many ns
-STEP_SHARE = 1 / 4
+STEP_SHARE = 1 / 10
 STEP_MAX_NS = 0.004
 
 # input pin capacitance: taken at this slew, with the class's second load

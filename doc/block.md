@@ -51,5 +51,5 @@ You build the block with `make block`. The flow runs these steps.
 | widest gap between taps | 35.52 um |
 | routed check | pass: DRC clean, LVS matches |
 
-These figures come from `make block` on the commit that added jw_latch_1 to the rings, and
+These figures come from `make block` at commit 1dbb296, which added jw_latch_1 to the rings, and
 `signoff run signoff/jetway.toml` passed its routed check on the same build.

@@ -112,9 +112,11 @@ each table again at one grid point and at sharp bends, and the pin capacitance, 
 and each pin's energy.
 
 The energy of the 6/4 stages' fire arcs is the loosest figure. When fire rises while the bench holds
-succ LO, the stage's P device fights the source until fire falls again. The characteriser's split
-at the 50% crossing and the sign-off's own reckoning of the same run differ by up to 21%, within the
-sign-off's factor of 1.35.
+succ LO, the stage's P device fights the source until fire falls again. The characteriser splits the
+supply's energy at the 50% crossing, and the sign-off reckons the same edges its own way. In the
+`signoff run` of the commit that set the time step to a tenth of the fastest ramp, the sign-off's
+figure was up to 1.26 times the characteriser's, within its factor of 1.35. For jw_inv_1 and
+jw_latch_1 the two agreed within 0.3%.
 
 The project's own tests are tests/test_char.py and tests/test_char_hand.py. The second compares
 jw_inv_1's input capacitance with its gate area times the kit's oxide capacitance, one delay point
@@ -137,7 +139,8 @@ printed:
 | 3190358 | the same four | 1.84 | 2.12 | 3.96 |
 
 Commit 3190358 sets each run's sources with `alter` instead of re-reading the deck, and takes a
-largest time step of 4 ps instead of 2 ps. At tt its delay and slew tables differ from the earlier ones by at most
+largest time step of 4 ps instead of 2 ps. The next commits keep the step at a tenth of the input
+ramp where that is shorter, so that the fastest edges' energies stay within 0.3% of the sign-off's. At tt its delay and slew tables differ from the earlier ones by at most
 0.3 ps.
 
 The CPU time of one commit varies from run to run on a shared machine. The code of 1dbb296 also
