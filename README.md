@@ -69,15 +69,15 @@ never committed.
 
 ## Times
 
-These are the stage times that `.ci/run` printed on a clean clone of commit 3190358, with an empty
-HOME, held to two cores by `taskset -c 0,1`. The whole run took 319 s. The limit is 60 minutes.
+These are the stage times that `.ci/run` printed on a clean clone of commit cfb7123, with an empty
+HOME, held to two cores by `taskset -c 0,1`. The whole run took 304 s. The limit is 60 minutes.
 
 | stage | time |
 |---|---|
-| setup | 13 s |
-| tests | 71 s |
-| build | 6 s |
-| liberty | 128 s |
-| block | 9 s |
-| signoff | 90 s |
-| loops | 2 s |
+| setup | 12 s |
+| tests | 59 s |
+| build | 5 s |
+| liberty | 136 s |
+| block | 10 s |
+| signoff | 81 s |
+| loops | 1 s |

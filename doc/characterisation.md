@@ -114,7 +114,7 @@ and each pin's energy.
 The energy of the 6/4 stages' fire arcs is the loosest figure. When fire rises while the bench holds
 succ LO, the stage's P device fights the source until fire falls again. The characteriser splits the
 supply's energy at the 50% crossing, and the sign-off reckons the same edges its own way. In the
-`signoff run` of the commit that set the time step to a tenth of the fastest ramp, the sign-off's
+`signoff run` of the clean-clone CI run of commit cfb7123, the sign-off's
 figure was up to 1.26 times the characteriser's, within its factor of 1.35. For jw_inv_1 and
 jw_latch_1 the two agreed within 0.3%.
 
@@ -137,6 +137,7 @@ printed:
 | 2478ba2 | jw_inv_1, jw_gasp64_e, jw_gasp64_f | 3.01 | 2.72 | 5.73 |
 | 1dbb296 | the same and jw_latch_1 | 4.20 | 3.53 | 7.72 |
 | 3190358 | the same four | 1.84 | 2.12 | 3.96 |
+| cfb7123 | the same four | 2.12 | 2.15 | 4.26 |
 
 Commit 3190358 sets each run's sources with `alter` instead of re-reading the deck, and takes a
 largest time step of 4 ps instead of 2 ps. The next commits keep the step at a tenth of the input
