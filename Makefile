@@ -29,9 +29,10 @@ extract: $(addprefix gds-,$(LOGIC_CELLS))
 
 lib: extract
 	$(PYTHON) -m jetway.char $(CORNERS)
+	$(PYTHON) -m jetway.char.synthesis $(CORNERS)
 
 tech:
-	$(PYTHON) -m jetway.techlef build/tech/jw_tech.lef
+	$(PYTHON) -m jetway.techlef build/tech/jw_tech.lef build/tech/jw_site.lef
 
 spec:
 	mkdir -p build/doc

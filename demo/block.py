@@ -93,6 +93,8 @@ def floorplan():
         f"set strap3_pitch {r.snap(2 * T.row_h):g}",
         # keep the pins clear of the Metal2 straps over the end taps
         f"set pin_margin {r.snap(x0 + 2 * T.tap_w):g}",
+        f"set corners {{{' '.join(r.CORNERS)}}}",
+        f"set rcx_rules {r.RCX_RULES}",
     ]
     return "\n".join(lines) + "\n"
 

@@ -24,11 +24,16 @@ proc um {dbu} {
     return [expr {double($dbu) / [[ord::get_db_block] getDbUnitsPerMicron]}]
 }
 
-# read the technology, the cells and the netlist
+# read the technology, the cells, their Liberty and the netlist
 step "read build/tech/jw_tech.lef and the cells' LEF"
 read_lef $root/build/tech/jw_tech.lef
 foreach lef [lsort [glob $root/build/lef/*.lef]] {
     read_lef $lef
+}
+define_corners {*}$corners
+foreach corner $corners {
+    step "read lib/jw_stage_$corner.lib"
+    read_liberty -corner $corner $root/lib/jw_stage_$corner.lib
 }
 read_verilog $root/build/demo/$design.v
 link_design $design
@@ -154,6 +159,41 @@ detailed_route -or_seed 1 -output_drc $out/route_drc.rpt -verbose 1
 if {[file exists $out/route_drc.rpt] && [file size $out/route_drc.rpt] > 0} {
     error "detailed routing left violations: see build/block/route_drc.rpt"
 }
+
+# check every load against Liberty with the routed wires
+step "extract the routed wires with the kit's rules"
+extract_parasitics -ext_model_file $::env(PDK_ROOT)/$rcx_rules
+write_spef $out/$design.spef
+read_spef $out/$design.spef
+set fire_nets {}
+foreach instance [[ord::get_db_block] getInsts] {
+    set pin [$instance findITerm fire]
+    if {$pin ne "NULL" && [$pin isOutputSignal] && [$pin getNet] ne "NULL"} {
+        lappend fire_nets [[$pin getNet] getName]
+    }
+}
+foreach corner $corners {
+    set scene [sta::find_scene $corner]
+    set largest 0
+    set largest_net none
+    foreach name [lsort $fire_nets] {
+        set net [get_nets $name]
+        set load [expr {[sta::Net_pin_capacitance $net $scene max] + [sta::Net_wire_capacitance $net $scene max]}]
+        if {$load > $largest} {
+            set largest $load
+            set largest_net $name
+        }
+    }
+    step [format "fire loads at %s: %d nets, the largest %.3f fF on %s" $corner [llength $fire_nets] \
+        [expr {$largest * 1e15}] $largest_net]
+    report_check_types -max_capacitance -verbose -corner $corner
+}
+set violators [sta::max_capacitance_violation_count]
+if {$violators > 0} {
+    report_check_types -max_capacitance -violators
+    error "$violators pins drive more than their max_capacitance with the routed wires"
+}
+step "max_capacitance: no violator at $corners"
 
 # fill the rows
 step "fill: $fill_masters"

@@ -51,7 +51,9 @@ def build(view, cell):
         if c.logic and not liberty.exists():
             raise FileNotFoundError(f"{liberty} is not built: the Verilog delays come from it")
         paths = specify.paths(liberty, c) if c.logic else None
-        out.write_text(circuit.verilog(c, f"{generator}, delays from {SPECIFY_LIBERTY}" if paths else generator, paths))
+        delays = specify.stage_delays(liberty, c) if c.stage else None
+        out.write_text(circuit.verilog(c, f"{generator}, delays from {SPECIFY_LIBERTY}" if paths else generator,
+                                       paths, delays))
     elif view == "lef":
         gds = ROOT / OUT["gds"].format(cell=cell)
         if not gds.exists():

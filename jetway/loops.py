@@ -13,6 +13,10 @@ from .template import LOOP_COUNTS, is_keeper
 RAILS = ("VDD", "VSS")
 STATE_WIRES = ("pred", "succ")
 KINDS = {r.NMOS: "nmos", r.PMOS: "pmos"}
+SENSE = {"VDD": "pmos", "VSS": "nmos"}
+
+# inline comments as ngspice reads them: `;` or `//` anywhere, `$` after a blank or a comma
+COMMENT = re.compile(r";|//|(?:^|[\s,])\$")
 
 # channel paths followed from one gate output, at most: a bound on a badly built netlist
 MAX_PATH_STEPS = 100000
@@ -79,17 +83,29 @@ def _um(text, where):
 
 
 def _lines(path):
-    """Logical lines of a netlist as (number of the first line, text), continuations joined."""
+    """Logical lines of a netlist as (number of the first line, text), comments cut and
+    continuations joined."""
     joined = []
     for number, raw in enumerate(pathlib.Path(path).read_text().splitlines(), 1):
         text = raw.strip()
+        if text.startswith("*"):
+            continue
+        text = COMMENT.split(text, maxsplit=1)[0].strip()
+
+        # join a + line across comment and blank lines, as ngspice does
         if text.startswith("+"):
             if not joined:
                 raise LoopError(f"{path}:{number}: continuation line with nothing before it")
             joined[-1] = (joined[-1][0], joined[-1][1] + " " + text[1:].strip())
-        elif text and not text.startswith("*"):
+        elif text:
             joined.append((number, text))
     return joined
+
+
+def _net(name):
+    """A net name read case-insensitively, as SPICE reads it; the rails keep their upper case."""
+    upper = name.upper()
+    return upper if upper in RAILS else name.lower()
 
 
 def _device(words, path, line):
@@ -97,8 +113,9 @@ def _device(words, path, line):
     where = f"{path}:{line}"
     if len(words) < 6:
         raise LoopError(f"{where}: cannot read the device line {' '.join(words)!r}")
-    name, d, g, s, _, model = words[:6]
-    if model not in KINDS:
+    name, model = words[0], words[5]
+    d, g, s = (_net(net) for net in words[1:4])
+    if model.lower() not in KINDS:
         raise LoopError(f"{where}: cannot classify {name}: {model} is not {' or '.join(KINDS)}")
     values = {}
     for word in words[6:]:
@@ -116,7 +133,7 @@ def _device(words, path, line):
         raise LoopError(f"{where}: cannot classify {name}: its drain and source are both {d}")
     if d in RAILS and s in RAILS:
         raise LoopError(f"{where}: cannot classify {name}: its channel joins {d} and {s} only")
-    return Device(name, KINDS[model], d, g, s, w, l, line)
+    return Device(name, KINDS[model.lower()], d, g, s, w, l, line)
 
 
 def read(path):
@@ -129,7 +146,8 @@ def read(path):
         if head == ".subckt":
             if current or len(words) < 2:
                 raise LoopError(f"{where}: cannot read {text!r}")
-            current = {"name": words[1], "ports": tuple(words[2:]), "devices": [], "line": number}
+            ports = tuple(_net(port) for port in words[2:])
+            current = {"name": words[1], "ports": ports, "devices": [], "line": number}
         elif head == ".ends":
             if not current:
                 raise LoopError(f"{where}: .ends without .subckt")
@@ -151,15 +169,16 @@ def read(path):
     for cell in cells:
         seen = set()
         for device in cell.devices:
-            if device.name in seen:
+            if device.name.lower() in seen:
                 raise LoopError(f"{path}:{device.line}: device {device.name} appears twice in {cell.name}")
-            seen.add(device.name)
+            seen.add(device.name.lower())
     return cells
 
 
 # Gates -------------------------------------------------------------------------------------------
 def _paths_to_rails(start, devices, where):
-    """Every simple channel path from a net to a rail that passes through no other rail."""
+    """Every simple channel path from a net to a rail that passes through no other rail, as
+    (rail, devices)."""
     touching = {}
     for device in devices:
         for net in {device.d, device.s}:
@@ -176,10 +195,30 @@ def _paths_to_rails(start, devices, where):
                 raise LoopError(f"{where}: more than {MAX_PATH_STEPS} channel paths from {start}")
             other = device.s if device.d == net else device.d
             if other in RAILS:
-                found.append(path + (device,))
+                found.append((other, path + (device,)))
             elif other not in seen:
                 stack.append((other, seen + (other,), path + (device,)))
     return found
+
+
+def _judge_rails(cell, name, output, paths, where):
+    """Refuse an output that a gate cannot drive both ways: a rail it has no path to, a path through
+    a device of the wrong kind, or a rail it reaches through a keeper alone."""
+    wrong = {device for rail, devices in paths for device in devices if device.kind != SENSE[rail]}
+    if wrong:
+        device = min(wrong, key=lambda device: device.line)
+        rail = next(rail for rail, devices in paths if device in devices)
+        raise LoopError(f"{cell.path}:{device.line}: gate {name}: the channel path from {output} to {rail} "
+                        f"has {device.kind} {device.name}")
+    for rail in RAILS:
+        if not any(end == rail for end, _ in paths):
+            raise LoopError(f"{where}: gate {name}: {output} has no channel path to {rail}")
+
+    # a state wire may reach one rail through its keeper alone, as the neighbour drives it that way
+    weak = [rail for rail in RAILS
+            if all(any(device.weak for device in devices) for end, devices in paths if end == rail)]
+    if len(weak) > (1 if output in STATE_WIRES else 0):
+        raise LoopError(f"{where}: gate {name}: {output} reaches {' and '.join(weak)} through keepers only")
 
 
 def _analyse(cell):
@@ -216,7 +255,9 @@ def _analyse(cell):
             raise LoopError(f"{where}: cannot classify the gate {name}: it drives no net that is read or a port")
         inputs, driving = set(), set()
         for output in outputs:
-            for path in _paths_to_rails(output, devices, where):
+            paths = _paths_to_rails(output, devices, where)
+            _judge_rails(cell, name, output, paths, where)
+            for _, path in paths:
                 # a series path with one weak device is a keeper, whatever the others are
                 if any(device.weak for device in path):
                     continue
@@ -271,7 +312,7 @@ def shortest_path(digraph, source, target):
 def kind(cell):
     """The LOOP_COUNTS entry of the cell's kind of stage, from its name."""
     for prefix, counts in LOOP_COUNTS.items():
-        if cell.name.startswith(prefix + "_"):
+        if cell.name.lower().startswith(prefix + "_"):
             return counts
     known = ", ".join(f"{prefix}_*" for prefix in LOOP_COUNTS)
     raise LoopError(f"{cell.path}:{cell.line}: no loop counts for {cell.name}; the check knows {known}")

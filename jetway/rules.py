@@ -135,6 +135,9 @@ VDD = 1.2
 CORNERS = {"tt": {"process": "mos_tt", "vdd": 1.20, "temp": 25},
            "ss": {"process": "mos_ss", "vdd": 1.08, "temp": 125}}
 
+# The kit's one OpenRCX rule set, under $PDK_ROOT, for the routed block's wires.
+RCX_RULES = "ihp-sg13g2/libs.tech/librelane/openrcx/IHP_rcx_patterns.rules"
+
 # The kit's nearest cells, for comparison only (read from the kit's LEF, never copied).
 KIT_INV_1 = "sg13g2_inv_1"
 KIT_INV_1_AREA = 5.4432  # um2: SIZE 1.44 BY 3.78 in sg13g2_stdcell.lef

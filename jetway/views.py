@@ -11,7 +11,8 @@ def main():
         for view, ext in (("cdl", "cdl"), ("lef", "lef"), ("v", "v")):
             shutil.copyfile(ROOT / OUT[view].format(cell=cell), ROOT / "cells" / family / f"{cell}.{ext}")
     (ROOT / "lef").mkdir(exist_ok=True)
-    shutil.copyfile(ROOT / "build/tech/jw_tech.lef", ROOT / "lef/jw_tech.lef")
+    for name in ("jw_tech.lef", "jw_site.lef"):
+        shutil.copyfile(ROOT / "build/tech" / name, ROOT / "lef" / name)
     shutil.copyfile(ROOT / "build/doc/spec.md", ROOT / "doc/spec.md")
     (ROOT / "lib").mkdir(exist_ok=True)
     for liberty in sorted((ROOT / "build/lib").glob("jw_stage_*.lib")):

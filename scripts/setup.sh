@@ -8,7 +8,7 @@ if [ ${#need[@]} -gt 0 ]; then
   export DEBIAN_FRONTEND=noninteractive
   apt-get update -qq && apt-get install -y -qq "${need[@]}"
 fi
-for tool in signoff klayout magic netgen ngspice openroad; do
+for tool in signoff klayout magic netgen ngspice openroad yosys iverilog vvp; do
   command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH; jetway needs it" >&2; exit 1; }
 done
 [ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/ihp-sg13g2" ] || { echo "setup: \$PDK_ROOT/ihp-sg13g2 is missing" >&2; exit 1; }

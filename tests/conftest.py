@@ -11,3 +11,4 @@ if str(ROOT) not in sys.path:
 def pytest_configure(config):
     config.addinivalue_line("markers", "openroad: runs OpenROAD (seconds each)")
     config.addinivalue_line("markers", "slow: runs signoff extract and ngspice")
+    config.addinivalue_line("markers", "yosys: runs Yosys (seconds each)")

@@ -265,7 +265,7 @@ def test_liberty_and_specify(tmp_path):
     for name, written in (("latch", lines), ("swapped", exchanged)):
         (line,) = [line for line in written if line.startswith("$setuphold")]
         setup, hold = (float(value) for value in
-                       re.fullmatch(r"\$setuphold\(negedge fire, D, (-?[0-9.]+), (-?[0-9.]+)\);", line).groups())
+                       re.fullmatch(r"\$setuphold\(negedge fire, D, (-?[0-9.]+), (-?[0-9.]+), notifier\);", line).groups())
         largest = max(constraints["setup_rise"], constraints["setup_fall"])
         smallest = min(constraints["setup_rise"], constraints["setup_fall"])
         print(f"{name}: setup {setup:.3f} ns of {largest:.4f} and {smallest:.4f}, hold {hold:.3f} ns")

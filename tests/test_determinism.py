@@ -14,12 +14,14 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 WRITE_VIEWS = """
 import importlib, pathlib, sys
 from jetway import abstract, build, circuit
+from jetway.char import specify
 cell, out = sys.argv[1], pathlib.Path(sys.argv[2])
 family = build.family_of(cell)
 c = importlib.import_module(f"cells.{family}.circuit").CELLS[cell]
 importlib.import_module(f"cells.{family}.layout").build(cell).write(out / f"{cell}.gds")
 (out / f"{cell}.cdl").write_text(circuit.cdl(c, "test"))
-(out / f"{cell}.v").write_text(circuit.verilog(c, "test"))
+delays = specify.stage_delays(pathlib.Path("lib/jw_stage_tt.lib"), c) if c.stage else None
+(out / f"{cell}.v").write_text(circuit.verilog(c, "test", None, delays))
 (out / f"{cell}.lef").write_text(abstract.lef(out / f"{cell}.gds", c, "test"))
 """
 

@@ -1,6 +1,7 @@
 """Tests of the block flow's checks and of def2gds."""
 
 import importlib
+import os
 import pathlib
 import re
 import shutil
@@ -11,7 +12,7 @@ import pytest
 
 from demo import block
 from flow import def2gds
-from jetway import abstract, build, techlef
+from jetway import abstract, build, kitlib, techlef
 from jetway.template import T
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -59,11 +60,28 @@ def shift_tracks(lef, layers):
     return lef
 
 
-def run_flow(folder, views, floorplan_case=None, shifted_layers=()):
-    """Run a copy of flow/ in folder on a copy of the views; return (exit status, printed text)."""
+def run_flow(folder, views, floorplan_case=None, shifted_layers=(), planted=(), removed=(), environment=None):
+    """Run a copy of flow/ in folder on a copy of the views and the committed Liberty; return (exit
+    status, printed text). planted: instance lines added to the block's netlist; removed: files
+    taken out of the copy."""
     shutil.copytree(ROOT / "flow", folder / "flow", ignore=shutil.ignore_patterns("__pycache__"))
     shutil.copytree(views / "build", folder / "build")
+    shutil.copytree(ROOT / "lib", folder / "lib")
     block.write(folder / "build" / "demo")
+    for path in removed:
+        (folder / path).unlink()
+        print(f"flow: removed {path}")
+
+    # add the planted instances to the netlist, with a wire for each new net
+    if planted:
+        netlist = folder / "build" / "demo" / f"{DESIGN}.v"
+        text = netlist.read_text()
+        known = set(re.findall(r"^\s*(?:input|output|wire) (\S+);$", text, re.M))
+        nets = sorted({net for line in planted for net in re.findall(r"\.\w+\((\w+)\)", line)} - known)
+        added = [f"  wire {net};" for net in nets] + [f"  {line}" for line in planted]
+        text = text.replace("\nendmodule", "\n" + "\n".join(added) + "\nendmodule")
+        netlist.write_text(text)
+        print(f"flow: planted {len(planted)} instances and {len(nets)} nets in {netlist.name}")
 
     # put the case's values in place of the floorplan's own
     if floorplan_case:
@@ -80,11 +98,11 @@ def run_flow(folder, views, floorplan_case=None, shifted_layers=()):
         print(f"flow: tracks of {' '.join(shifted_layers)} moved by half their pitch")
 
     run = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", "flow/block.tcl"], cwd=folder,
-                         capture_output=True, text=True)
+                         capture_output=True, text=True, env=environment)
     text = run.stdout + run.stderr
     (folder / "flow.log").write_text(text)
     for line in text.splitlines():
-        if line.startswith(("block: taps", "block: wrote", "Error")):
+        if line.startswith(("block: taps", "block: fire loads", "block: max_capacitance", "block: wrote", "Error")):
             print(f"flow: {line}")
     print(f"flow: openroad exit status {run.returncode}")
     return run.returncode, text
@@ -161,6 +179,91 @@ def test_rows_off_the_track_grid_stop_the_flow(tmp_path, views, layers):
     status, text = run_flow(tmp_path, views, shifted_layers=layers)
     assert status != 0, "the flow passed"
     assert re.search(r"row ROW_0 starts at \S+ \S+, off the site or track grid", text), text[-3000:]
+    assert not (tmp_path / "build" / "block" / f"{DESIGN}.def").exists()
+
+
+# Fire loads with the routed wires ---------------------------------------------------------------
+FIRE_LINE = re.compile(r"^block: fire loads at (\w+): (\d+) nets, the largest (\S+) fF on (\S+)$", re.M)
+
+
+def spef_wire_ff(path, net):
+    """The total wire capacitance of one net in a SPEF written with PIN_CAP NONE, in fF."""
+    text = path.read_text()
+    assert re.search(r'^\*DESIGN_FLOW .*"PIN_CAP NONE"', text, re.M), f"{path.name}: pins' capacitance included"
+    assert re.search(r"^\*C_UNIT 1 PF$", text, re.M), f"{path.name}: capacitance not in pF"
+    names = dict(re.findall(r"^(\*\d+) (\S+)$", text, re.M))
+    index = next(key for key, name in names.items() if name == net)
+    return float(re.search(rf"^\*D_NET {re.escape(index)} (\S+)$", text, re.M).group(1)) * 1000
+
+
+@pytest.mark.openroad
+def test_good_block_fire_loads_stay_within_max_capacitance(good_block):
+    folder, status, text = good_block
+    assert status == 0, text[-3000:]
+    assert re.search(r"^block: max_capacitance: no violator at tt ss$", text, re.M), text[-3000:]
+    found = {corner: (int(count), float(load), net) for corner, count, load, net in FIRE_LINE.findall(text)}
+    assert set(found) == {"tt", "ss"}
+    stages = sum(cell.startswith("jw_gasp64") for _, cell, _ in block.instances())
+    for corner, (count, load, net) in found.items():
+        cell = kitlib.read(ROOT / "lib" / f"jw_stage_{corner}.lib", "jw_gasp64_e")
+        limit = float(cell.pin("fire").attribute("max_capacitance", corner)) * cell.capacitance_unit * 1e15
+        print(f"flow: {corner}: largest fire load {load} fF on {net}, limit {limit:g} fF, {count} fire nets")
+        assert count == stages
+        assert 0 < load < limit
+
+
+@pytest.mark.openroad
+def test_largest_fire_load_matches_the_liberty_pins_and_the_spef_wire(good_block):
+    """Hand sum of the printed load at tt: each load pin's larger Liberty capacitance and the SPEF's wire."""
+    folder, status, text = good_block
+    assert status == 0, text[-3000:]
+    (count, load, net), = [(int(c), float(l), n) for corner, c, l, n in FIRE_LINE.findall(text) if corner == "tt"]
+    cells = {name: cell for name, cell, _ in block.instances()}
+    pins = [(name, pin) for name, cell, connections in block.instances() for pin, wire in connections.items()
+            if wire == net and not cell.startswith("jw_gasp64")]
+    liberty = ROOT / "lib" / "jw_stage_tt.lib"
+    pin_ff = sum(max(kitlib.read(liberty, cells[name]).capacitance(pin, edge) for edge in ("rise", "fall")) * 1e15
+                 for name, pin in pins)
+    wire_ff = spef_wire_ff(folder / "build" / "block" / f"{DESIGN}.spef", net)
+    print(f"flow: {net}: pins {[f'{name}/{pin}' for name, pin in pins]} {pin_ff:.4f} fF, wire {wire_ff:.4f} fF, "
+          f"sum {pin_ff + wire_ff:.4f} fF, printed {load} fF")
+    assert pins and wire_ff > 0
+    assert load == pytest.approx(pin_ff + wire_ff, abs=0.001)
+
+
+PLANTED = {
+    # the rings' old observation point: one latch and a buffer, 5.7 fF of pins alone
+    "latch_and_buffer": ["jw_inv_1 planted_buffer (.A(full1_fire3), .Y(planted_y));"],
+    "two_latches_and_buffer": ["jw_latch_1 planted_latch (.D(full1_data3), .fire(full1_fire3), .Q(planted_q));",
+                               "jw_inv_1 planted_buffer (.A(full1_fire3), .Y(planted_y));"],
+}
+
+
+@pytest.mark.openroad
+@pytest.mark.parametrize("case", sorted(PLANTED))
+def test_fire_net_past_max_capacitance_stops_the_flow(tmp_path, views, case):
+    status, text = run_flow(tmp_path, views, planted=PLANTED[case])
+    assert status != 0, "the flow passed"
+    assert re.search(r"\d+ pins drive more than their max_capacitance with the routed wires", text), text[-3000:]
+    assert re.search(r"full1_stage3/fire\s.*VIOLATED", text), text[-3000:]
+    assert not (tmp_path / "build" / "block" / f"{DESIGN}.def").exists()
+
+
+@pytest.mark.openroad
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_flow_without_a_liberty_stops(tmp_path, views, corner):
+    status, text = run_flow(tmp_path, views, removed=[f"lib/jw_stage_{corner}.lib"])
+    assert status != 0, "the flow passed"
+    assert "block: floorplan" not in text
+    assert not (tmp_path / "build" / "block" / f"{DESIGN}.def").exists()
+
+
+@pytest.mark.openroad
+def test_flow_without_the_extraction_rules_stops(tmp_path, views):
+    environment = dict(os.environ, PDK_ROOT=str(tmp_path / "nokit"))
+    status, text = run_flow(tmp_path, views, environment=environment)
+    assert status != 0, "the flow passed"
+    assert "block: max_capacitance" not in text
     assert not (tmp_path / "build" / "block" / f"{DESIGN}.def").exists()
 
 

@@ -1,5 +1,6 @@
 """Tests of the loop check."""
 
+import importlib.util
 import pathlib
 import re
 import subprocess
@@ -14,6 +15,7 @@ from jetway.template import LOOP_COUNTS, T, is_keeper
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "loops"
 STAGES = ("jw_gasp64_e", "jw_gasp64_f")
+VARIANTS = ("upper_models", "comments", "lower", "upper", "continued")
 
 
 def real_cdl(folder, cell):
@@ -115,6 +117,93 @@ def test_gates_match_the_hand_count(tmp_path, cell, hand):
     assert set(g.edges) == edges
 
 
+# The real stage spelled otherwise ----------------------------------------------------------------
+def generator():
+    """tests/cases/loops/variants.py, which wrote the stages' spelling variants."""
+    spec = importlib.util.spec_from_file_location("variants", CASES / "variants.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_variants_are_what_their_generator_writes():
+    texts = generator().texts()
+    print(f"variants: {' '.join(sorted(texts))}")
+    assert sorted(texts) == sorted(f"{cell}_{variant}.cdl" for cell in STAGES for variant in VARIANTS)
+    for name, text in texts.items():
+        assert (CASES / name).read_text() == text, f"{name} differs from its generator's output"
+
+
+def shape(device):
+    return (device.name.upper(), device.kind, device.d, device.g, device.s, device.w, device.l)
+
+
+@pytest.mark.parametrize("cell", STAGES)
+@pytest.mark.parametrize("variant", VARIANTS)
+def test_variant_reads_as_the_stage_and_names_each_device_line(tmp_path, cell, variant):
+    path = CASES / f"{cell}_{variant}.cdl"
+    want = loops.read(real_cdl(tmp_path, cell))[0]
+    got = loops.read(path)[0]
+    print(f"{path.name}: {got.name}, {len(got.devices)} devices, ports {' '.join(got.ports)}")
+    assert got.name.lower() == cell
+    assert got.ports == ("mc", "fire", "pred", "succ", "VDD", "VSS")
+    assert [shape(device) for device in got.devices] == [shape(device) for device in want.devices]
+    lines = path.read_text().splitlines()
+    assert all(lines[device.line - 1].startswith(device.name + " ") for device in got.devices)
+
+
+@pytest.mark.parametrize("cell", STAGES)
+@pytest.mark.parametrize("variant", VARIANTS)
+def test_variant_passes_5_5_6_4(cell, variant):
+    results = run(CASES / f"{cell}_{variant}.cdl")
+    assert all(passed for passed, _ in results), results
+    assert [int(re.search(r"has (\d+) gates", text).group(1)) for _, text in results] == [5, 5, 6, 4]
+
+
+@pytest.mark.parametrize("cell, hand", [("jw_gasp64_e", HAND_COUNT), ("jw_gasp64_f", HAND_COUNT_F)])
+@pytest.mark.parametrize("variant", ["lower", "upper"])
+def test_variant_in_lower_or_upper_case_has_the_hand_counted_gates(cell, hand, variant):
+    found = loops.gates(loops.read(CASES / f"{cell}_{variant}.cdl")[0])
+    print(f"{cell}_{variant}: {' '.join(gate.name for gate in found)}")
+    assert {(tuple(sorted(name.upper() for name in g.devices)), g.inputs, g.outputs,
+             tuple(sorted(name.upper() for name in g.keepers))) for g in found} == \
+        {(tuple(sorted(devices)), inputs, outputs, keepers) for devices, inputs, outputs, keepers in hand.values()}
+
+
+# Gates not driven both ways ----------------------------------------------------------------------
+# the real stages are the cases at the limits: a logic gate pulled both ways by logic, a state wire
+# pulled one way by its keeper alone
+@pytest.mark.parametrize("case, line, message", [
+    ("swapped_kinds.cdl", 11, "gate MI2N+MI2P: the channel path from go_bar to VSS has pmos MI2N"),
+    ("swapped_kinds_reversed.cdl", 11, "gate MI2P+MI2N: the channel path from go_bar to VDD has nmos MI2P"),
+    ("swapped_pull_up.cdl", 11, "gate MI2N+MI2P: go_bar has no channel path to VDD"),
+    ("lost_pull_up.cdl", 11, "gate MI2N: go_bar has no channel path to VDD"),
+    ("lost_pull_down.cdl", 13, "gate MI3P: fire has no channel path to VSS"),
+    ("weak_pull_up.cdl", 11, "gate MI2N+MI2P: go_bar reaches VDD through keepers only"),
+    ("swapped_fill.cdl", 17, "gate MP+MKL1+MKL2: succ has no channel path to VDD"),
+    ("lost_drain.cdl", 20, "gate MKH1+MKH2+MMC: pred has no channel path to VSS"),
+    ("swapped_clear.cdl", 25, "gate MD+MKH1+MKH2+MMC: the channel path from pred to VSS has pmos MMC"),
+    ("keepers_only.cdl", 18, "gate MD+MKH1+MKH2+MMC: pred reaches VDD and VSS through keepers only"),
+])
+def test_gate_not_driven_both_ways_fails_naming_its_devices(case, line, message):
+    cell = loops.read(CASES / case)[0]
+    with pytest.raises(loops.LoopError) as error:
+        loops.check(cell)
+    print(f"{case}: {error.value}")
+    assert str(error.value) == f"{CASES / case}:{line}: {message}"
+    gate = message.split(":")[0].removeprefix("gate ").split("+")
+    assert (CASES / case).read_text().splitlines()[line - 1].split()[0] in gate
+
+
+def test_lower_case_gate_with_a_lost_pull_up_fails_naming_its_line(tmp_path):
+    path = tmp_path / "lost_pull_up_lower.cdl"
+    path.write_text((CASES / "lost_pull_up.cdl").read_text().lower())
+    with pytest.raises(loops.LoopError) as error:
+        loops.check(loops.read(path)[0])
+    print(f"{path.name}: {error.value}")
+    assert str(error.value) == f"{path}:11: gate mi2n: go_bar has no channel path to VDD"
+
+
 # Counts just past the limits ---------------------------------------------------------------------
 @pytest.mark.parametrize("case, wire, count", [
     ("pred_loop4.cdl", "pred", 4), ("pred_loop6.cdl", "pred", 6),
@@ -175,6 +264,9 @@ def test_keeper_stack_with_one_long_device_is_a_keeper(case):
     ("garbled_capacitor.spice", 4, "cannot read 'Cw0 pred VSS'"),
     ("unclosed.cdl", 2, ".subckt jw_gasp64_unclosed has no .ends"),
     ("stray_continuation.cdl", 1, "continuation line with nothing before it"),
+    ("comment_cuts_device.cdl", 4, "cannot read the device line 'MI1P pred_bar pred VDD VDD'"),
+    ("comment_cuts_continuation.cdl", 4, "device MI1P has no w"),
+    ("glued_dollar.cdl", 4, "cannot read the number '0.13u$tight'"),
 ])
 def test_unreadable_netlist_fails_naming_the_line(case, line, message):
     with pytest.raises(loops.LoopError) as error:
@@ -229,6 +321,20 @@ def test_command_fails_on_an_unreadable_netlist_and_a_missing_file(tmp_path):
     assert "absent.cdl" in run.stdout
 
 
+def test_command_passes_the_variants():
+    run = command(*(CASES / f"{cell}_{variant}.cdl" for cell in STAGES for variant in VARIANTS))
+    assert run.returncode == 0
+    assert run.stdout.splitlines()[-1] == "loops: cells checked 10, failures 0"
+
+
+def test_command_fails_on_a_lost_pull_up_beside_a_good_stage(tmp_path):
+    run = command(CASES / "lost_pull_up.cdl", real_cdl(tmp_path, "jw_gasp64_e"))
+    assert run.returncode == 1
+    assert f"FAIL {CASES / 'lost_pull_up.cdl'}:11: gate MI2N: go_bar has no channel path to VDD" in run.stdout
+    assert run.stdout.count("PASS jw_gasp64_e: ") == 4
+    assert run.stdout.splitlines()[-1] == "loops: cells checked 1, failures 1"
+
+
 def test_command_without_netlists_fails():
     assert command().returncode == 2
 
@@ -241,3 +347,12 @@ def test_command_checks_every_cell_of_a_file_after_a_refused_one(tmp_path):
     assert "no loop counts for jw_inv_9" in run.stdout
     assert run.stdout.count("PASS jw_gasp64_e: ") == 4
     assert run.stdout.splitlines()[-1] == "loops: cells checked 1, failures 1"
+
+
+@pytest.mark.xfail(strict=True, reason="a listed miss: with D a pmos to VDD, MMC still gives pred its path "
+                                       "to VSS, and the check cannot tell the clear device from D")
+def test_drain_turned_pmos_in_the_empty_form_fails():
+    case = CASES / "drain_turned_pmos.cdl"
+    with pytest.raises(loops.LoopError) as error:
+        loops.check(loops.read(case)[0])
+    print(f"{case.name}: {error.value}")

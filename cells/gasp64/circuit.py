@@ -1,6 +1,6 @@
 """Circuits of the 6/4 GasP stages."""
 
-from jetway.circuit import Circuit, Mos
+from jetway.circuit import Circuit, Drive, Mos, Stage
 from jetway.template import GASP64_LENGTH, GASP64_WIDTH, KEEPER_L, KEEPER_W
 
 WIDTH = GASP64_WIDTH
@@ -46,6 +46,14 @@ def stage(form):
     return devices
 
 
+def model(form):
+    """The Verilog model's view of a stage: D drains pred one gate after fire, I4 and P fill succ two
+    gates after it, and master clear drives pred through MMC, or MCI and MCP."""
+    clear = Drive("pred", 0, "mc", 1) if form == "e" else Drive("pred", 1, "mc", 2)
+    return Stage(drives=(Drive("pred", 0, "fire", 1), Drive("succ", 1, "fire", 2), clear),
+                 keeps=(("pred", 1), ("succ", 0)), slow="pred", fast="succ")
+
+
 # drawn widths in sites; the layout refuses to build when it draws another
 SITES = {"e": 25, "f": 28}
 
@@ -56,6 +64,7 @@ CELLS = {
         inputs=("mc",), outputs=("fire",), inouts=("pred", "succ"),
         devices=stage(form),
         function={"fire": "pred & ~succ & ~mc"},
+        stage=model(form),
         sites=SITES[form])
     for form in ("e", "f")
 }
