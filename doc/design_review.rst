@@ -1,10 +1,11 @@
 Design review findings
 ======================
 
-This table lists each finding of "jetway-stage: design review of the plan" and of the second review
-of the plan's state-wire cases. For each one you find the part it touches and the test or run that
-shows it mended. A finding whose part is not built yet says so, with the plan step that builds it,
-and stands in signoff/pending.
+This table lists each finding of "jetway-stage: design review of the plan", of the second review
+of the plan's state-wire cases, of the review of that change and of the review of the work for plan
+steps 6 to 10. The rows U1 to U6 are faults found by trying the library as a new user would. For
+each one you find the part it touches and the test or run that shows it mended. A finding whose
+part is not built yet says so, with the plan step that builds it, and stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -132,3 +133,58 @@ and stands in signoff/pending.
      - a lap time taken from one interval misses a twin token
      - ring benches
      - The lap time is the mean over the second half of the run. Not built yet (plan step 6).
+   * - W1
+     - resistance extraction breaks the loop check
+     - jetway/loops.py
+     - Not built yet (plan step 6).
+   * - W2
+     - the twofifo bench can pass the CI budget
+     - twofifo bench
+     - Not built yet (plan step 9).
+   * - W3
+     - datasheets read a report that a clean build has not made
+     - datasheets
+     - Not built yet (plan step 10).
+   * - W4
+     - the kit comparison defined delay two ways
+     - kit comparison
+     - Not built yet (plan step 10).
+   * - W5
+     - two of the four stage forms would have no loop spread or pulse width
+     - ring benches
+     - Not built yet (plan steps 6 and 7).
+   * - U1
+     - the stages' Verilog drives neither state wire, so a ring of them sits at z and x
+     - jetway/circuit.py, jetway/char/specify.py
+     - Each 6/4 model drives its state wires at pull strength and keeps them at weak strength, with
+       delays from the typical Liberty. tests/test_models.py runs both rings of jw_demo in Icarus
+       Verilog and finds one token, or one bubble, passing every stage in turn for six laps. The
+       sign-off's logic check passes on the models.
+   * - U2
+     - Yosys's abc stops on the stages' inout pins
+     - jetway/char/synthesis.py
+     - lib/jw_stage_synth_tt.lib and jw_stage_synth_ss.lib leave the stage cells out.
+       tests/test_synthesis.py maps an inverter chain with each beside the kit's Liberty.
+   * - U3
+     - a fire in jw_demo drives a latch and a buffer, 5.7 fF over its 5 fF limit
+     - demo/rings.py, flow/block.tcl
+     - Each fire drives its latch alone. The flow reads the Liberty, extracts the routed wires and
+       stops on any max_capacitance violator. tests/test_flow.py plants one latch and a buffer, and
+       two latches and a buffer, on a fire and sees the flow stop.
+   * - U4
+     - the loop check refuses legal SPICE and passes a gate with no path to a rail
+     - jetway/loops.py
+     - The reader takes names in any case, inline comments and continuations as ngspice does. A gate
+       output without a path to both rails, or with a device of the wrong kind on one, fails with
+       the device's line. tests/test_loops.py holds each case. A D turned into a pmos in the empty
+       form still passes, a listed miss.
+   * - U5
+     - jw_tech.lef cannot join the kit's technology LEF
+     - jetway/techlef.py
+     - lef/jw_site.lef holds SITE jw_site alone. tests/test_site_lef.py reads the kit's technology
+       LEF, the site LEF and every cell LEF in OpenROAD.
+   * - U6
+     - the README claims cells that are not built and hides the verdict
+     - README.md
+     - The README lists what is built and what signoff/pending holds, and says that the last line of
+       `signoff run` is the verdict.

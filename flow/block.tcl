@@ -4,7 +4,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set out $root/build/block
 file mkdir $out
 source $root/build/demo/jw_demo.tcl
-file delete $out/$design.odb $out/$design.def $out/route_drc.rpt
+file delete $out/$design.odb $out/$design.def $out/$design.spef $out/route_drc.rpt
 
 proc step {text} {
     puts "block: $text"
@@ -160,7 +160,23 @@ if {[file exists $out/route_drc.rpt] && [file size $out/route_drc.rpt] > 0} {
     error "detailed routing left violations: see build/block/route_drc.rpt"
 }
 
-# check every load against Liberty with the routed wires
+# fill the rows
+step "fill: $fill_masters"
+filler_placement $fill_masters
+check_placement -verbose
+
+set counts {}
+foreach instance [[ord::get_db_block] getInsts] {
+    dict incr counts [[$instance getMaster] getName]
+}
+foreach master [lsort [dict keys $counts]] {
+    step "$master: [dict get $counts $master]"
+}
+write_db $out/$design.odb
+write_def $out/$design.def
+
+# check every load against Liberty with the routed wires; extraction rewrites the wires and drops
+# the router's patches, so it runs after the layout is written and a failure removes it
 step "extract the routed wires with the kit's rules"
 extract_parasitics -ext_model_file $::env(PDK_ROOT)/$rcx_rules
 write_spef $out/$design.spef
@@ -186,27 +202,13 @@ foreach corner $corners {
     }
     step [format "fire loads at %s: %d nets, the largest %.3f fF on %s" $corner [llength $fire_nets] \
         [expr {$largest * 1e15}] $largest_net]
-    report_check_types -max_capacitance -verbose -corner $corner
+    report_check_types -max_capacitance -verbose -corner $corner -digits 5
 }
 set violators [sta::max_capacitance_violation_count]
 if {$violators > 0} {
     report_check_types -max_capacitance -violators
+    file delete $out/$design.odb $out/$design.def
     error "$violators pins drive more than their max_capacitance with the routed wires"
 }
 step "max_capacitance: no violator at $corners"
-
-# fill the rows
-step "fill: $fill_masters"
-filler_placement $fill_masters
-check_placement -verbose
-
-set counts {}
-foreach instance [[ord::get_db_block] getInsts] {
-    dict incr counts [[$instance getMaster] getName]
-}
-foreach master [lsort [dict keys $counts]] {
-    step "$master: [dict get $counts $master]"
-}
-write_db $out/$design.odb
-write_def $out/$design.def
 step "wrote build/block/$design.odb and build/block/$design.def"

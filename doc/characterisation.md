@@ -12,6 +12,22 @@ target first runs `signoff extract` on every cell with logic, and then `python -
 Each Verilog model takes its `specify` delays from the typical Liberty just written. The sign-off
 holds the committed files equal to a fresh build, within 1%.
 
+## The Liberty for synthesis
+
+Synthesis reads lib/jw_stage_synth_tt.lib or lib/jw_stage_synth_ss.lib. Each is the corner's
+Liberty without the stage cells jw_gasp64_e and jw_gasp64_f. Synthesis never places a stage cell,
+and Yosys's `abc` stops on their inout pins pred and succ. jetway/char/synthesis.py writes the two
+files in `make lib`. It drops each cell that has an inout pin and copies the others unchanged.
+
+Read the synthesis Liberty beside the kit's Liberty of the same corner, for example:
+
+    abc -liberty lib/jw_stage_synth_tt.lib -liberty $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
+Alone it cannot serve `abc`. ABC refuses a library with fewer than three kinds of cell, and jw_inv_1
+is the only combinational cell of the library yet. Beside the kit's Liberty, ABC maps an inverter
+chain to the kit's sg13g2_inv_1, never to jw_inv_1. tests/test_synthesis.py holds both findings. For
+timing and for `signoff`, read the full Liberty.
+
 ## What the characteriser does
 
 It simulates the netlist that `signoff extract` writes for each cell (build/extracted/CELL.spice)

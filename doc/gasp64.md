@@ -62,6 +62,48 @@ A wire at the end of a FIFO has only one stage, so only one of its two keepers i
 environment must keep the other level. Your source must keep its wire EMPTY until it fills it, and
 your sink must keep its wire FULL until it drains it.
 
+## The Verilog model
+
+You can simulate a FIFO of 6/4 stages from the library's Verilog. Each stage's model does what the
+stage does to its state wires.
+
+| part of the stage | what the model does | strength |
+|---|---|---|
+| D | drives pred LO while fire is HI | pull |
+| I4 and P | drive succ HI while fire is HI | pull |
+| MMC (jw_gasp64_e) | drives pred LO while mc is HI | pull |
+| MCI and MCP (jw_gasp64_f) | drive pred HI while mc is HI | pull |
+| pred keeper | holds pred HI while pred is HI | weak |
+| succ keeper | holds succ LO while succ is LO | weak |
+
+A source that holds a state wire drives it at strong strength and wins over the stage. The
+neighbour's drive wins over the stage's keeper. So the sign-off's logic check, whose sources hold
+pred and succ, sees fire = pred & !succ & !mc.
+
+The model's delays all come from the typical Liberty, at the slew and load of the `specify` block.
+fire follows each input after that input's arc. A drive starts one gate delay after fire rises for D
+and MMC, and two for P and the full form's clear. One gate delay is the difference between the
+pred and succ arcs, which differ by the inverter I1. Each drive stops as soon as fire or mc falls.
+The stage lets go a gate earlier than the silicon does, because with the Liberty's unequal gate
+delays a later stop can overlap the neighbour's opposite drive and leave the wire unknown. The same
+arcs stand in the `specify` block, so `iverilog -gspecify` gives the same timing. The model is
+wrapped in `celldefine`.
+
+Start every FIFO with mc HI. Master clear then sets every wire that is some stage's pred. A wire
+that no stage clears, such as the wire after a FIFO's last stage, is z until your sink drives it.
+
+tests/test_models.py builds both rings of jw_demo from the Verilog in Icarus Verilog. It runs each
+ring for six laps after master clear, with the models' own delays and with `-gspecify`.
+
+| ring | after master clear | order of firing | firings in six laps | state wires unknown |
+|---|---|---|---|---|
+| one full stage | one FULL wire, the odd stage's pred | stage 0, 1, 2 and on: the token moves forward | 6 a stage | none |
+| one empty stage | one EMPTY wire, the odd stage's pred | stage 9, 8, 7 and on: the bubble moves backward | 6 a stage | none |
+
+At each firing the test counts the FULL wires (or EMPTY wires). It finds exactly one, the wire that
+the firing stage takes. These figures come from `pytest tests/test_models.py` at commit 3e92307.
+The same test breaks a copy of the models: without P the ring stalls, and without keepers it fails.
+
 ## Sizing
 
 Each gate of the two loops should take about one FO3, the delay of jw_inv_1 driving three of itself.

@@ -67,6 +67,10 @@ The hold is negative. D may change up to that long before fire falls and the lat
 old level. A Verilog simulator clamps a negative limit of `$setuphold` to zero unless you switch on
 negative timing checks.
 
+In the Verilog model, `$setuphold` and `$width` share a notifier. When a timing check fails, the
+latch's stored level and Q become x, as in the kit's models. The next transparent phase of fire
+clears it.
+
 ## Beside the kit's sg13g2_dlhq_1
 
 The kit's sg13g2_dlhq_1 is 30.84 um2 in the kit's LEF. jw_latch_1 is 0.575 of that.
