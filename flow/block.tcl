@@ -177,38 +177,44 @@ write_def $out/$design.def
 
 # check every load against Liberty with the routed wires; extraction rewrites the wires and drops
 # the router's patches, so it runs after the layout is written and a failure removes it
-step "extract the routed wires with the kit's rules"
-extract_parasitics -ext_model_file $::env(PDK_ROOT)/$rcx_rules
-write_spef $out/$design.spef
-read_spef $out/$design.spef
-set fire_nets {}
-foreach instance [[ord::get_db_block] getInsts] {
-    set pin [$instance findITerm fire]
-    if {$pin ne "NULL" && [$pin isOutputSignal] && [$pin getNet] ne "NULL"} {
-        lappend fire_nets [[$pin getNet] getName]
-    }
-}
-foreach corner $corners {
-    set scene [sta::find_scene $corner]
-    set largest 0
-    set largest_net none
-    foreach name [lsort $fire_nets] {
-        set net [get_nets $name]
-        set load [expr {[sta::Net_pin_capacitance $net $scene max] + [sta::Net_wire_capacitance $net $scene max]}]
-        if {$load > $largest} {
-            set largest $load
-            set largest_net $name
+proc check_loads {} {
+    global out design corners rcx_rules
+    step "extract the routed wires with the kit's rules"
+    extract_parasitics -ext_model_file $::env(PDK_ROOT)/$rcx_rules
+    write_spef $out/$design.spef
+    read_spef $out/$design.spef
+    set fire_nets {}
+    foreach instance [[ord::get_db_block] getInsts] {
+        set pin [$instance findITerm fire]
+        if {$pin ne "NULL" && [$pin isOutputSignal] && [$pin getNet] ne "NULL"} {
+            lappend fire_nets [[$pin getNet] getName]
         }
     }
-    step [format "fire loads at %s: %d nets, the largest %.3f fF on %s" $corner [llength $fire_nets] \
-        [expr {$largest * 1e15}] $largest_net]
-    report_check_types -max_capacitance -verbose -corner $corner -digits 5
+    foreach corner $corners {
+        set scene [sta::find_scene $corner]
+        set largest 0
+        set largest_net none
+        foreach name [lsort $fire_nets] {
+            set net [get_nets $name]
+            set load [expr {[sta::Net_pin_capacitance $net $scene max] + [sta::Net_wire_capacitance $net $scene max]}]
+            if {$load > $largest} {
+                set largest $load
+                set largest_net $name
+            }
+        }
+        step [format "fire loads at %s: %d nets, the largest %.3f fF on %s" $corner [llength $fire_nets] \
+            [expr {$largest * 1e15}] $largest_net]
+        report_check_types -max_capacitance -verbose -corner $corner -digits 5
+    }
+    set violators [sta::max_capacitance_violation_count]
+    if {$violators > 0} {
+        report_check_types -max_capacitance -violators
+        error "$violators pins drive more than their max_capacitance with the routed wires"
+    }
+    step "max_capacitance: no violator at $corners"
 }
-set violators [sta::max_capacitance_violation_count]
-if {$violators > 0} {
-    report_check_types -max_capacitance -violators
+if {[catch check_loads message]} {
     file delete $out/$design.odb $out/$design.def
-    error "$violators pins drive more than their max_capacitance with the routed wires"
+    error $message
 }
-step "max_capacitance: no violator at $corners"
 step "wrote build/block/$design.odb and build/block/$design.def"

@@ -16,14 +16,20 @@ is one description in its own module.
 | rings | demo/rings.py | the two rings of the "Six-Four GasP" handout's ringOf10: ten 6/4 stages with one jw_gasp64_f and nine jw_gasp64_e, and ten with one jw_gasp64_e and nine jw_gasp64_f; each stage's fire drives a jw_latch_1 |
 
 Master clear comes in on the pin mc and is buffered by two jw_inv_1 before it reaches the twenty
-stages. Each stage's latch takes its D from the latch of the stage before, so one data bit passes
-round each ring. The fire of each ring's first stage and the Q of its first latch leave the block
-through a jw_inv_1 each.
+stages. Each stage's latch takes its D from the latch of the stage before. The first latch takes the
+last latch's Q through a jw_inv_1, so the bit changes while the ring runs. In the ring with one full
+stage it flips once a lap. The Q of each ring's first latch leaves the block through a jw_inv_1, on
+the pins full1_data_out and empty1_data_out.
+
+Each fire drives its latch alone. A fire pin may carry 5 fF, its max_capacitance in the Liberty. A
+latch's fire pin takes 2.6 fF, and the routed wire the rest. A jw_inv_1 beside the latch would take
+3.1 fF more and pass the limit, so no fire leaves the block.
 
 ## The flow
 
 You build the block with `make block`. The flow runs these steps.
-1. It reads lef/jw_tech.lef and the cells' LEF. It reads no kit LEF.
+1. It reads lef/jw_tech.lef and the cells' LEF. It reads no kit LEF. It reads the committed Liberty
+   of each corner, lib/jw_stage_tt.lib and lib/jw_stage_ss.lib.
 2. It makes rows of jw_site and the tracks that the technology LEF states. It stops if a row starts
    off the site grid or off any routing layer's track grid.
 3. tapcell places jw_tap at both ends of every row and at most 36 um apart inside it. tapcell's
@@ -33,8 +39,12 @@ You build the block with `make block`. The flow runs these steps.
 5. Every instance is dont_touch, so nothing is buffered or resized. Global and detailed placement
    follow.
 6. Global and detailed routing use Metal2 to Metal4. The flow stops if the router leaves a violation.
-7. jw_fill_4, jw_fill_2 and jw_fill_1 fill the rows.
-8. flow/def2gds.py writes the GDS from the DEF and the cells' own GDS.
+7. jw_fill_4, jw_fill_2 and jw_fill_1 fill the rows, and the flow writes the database and the DEF.
+8. OpenRCX extracts the routed wires with the kit's rule set, and OpenSTA reads them as SPEF. The
+   flow prints the largest fire load at each corner. It stops, and removes the database and the DEF,
+   if any pin drives more than its max_capacitance. Extraction rewrites the routed wires in the
+   database and drops the router's small Metal2 patches, so it runs after the layout is written.
+9. flow/def2gds.py writes the GDS from the DEF and the cells' own GDS.
 
 ## Results
 
@@ -46,10 +56,17 @@ You build the block with `make block`. The flow runs these steps.
 | jw_gasp64_e, jw_gasp64_f | 10, 10 |
 | jw_latch_1 | 20 |
 | jw_tap | 51 |
-| jw_fill_4, jw_fill_2, jw_fill_1 | 232, 42, 38 |
-| instances | 537 |
+| jw_fill_4, jw_fill_2, jw_fill_1 | 230, 45, 40 |
+| instances | 540 |
 | widest gap between taps | 35.52 um |
+| largest fire load, tt | 4.591 fF on full1_fire5, of 5 fF |
+| largest fire load, ss | 4.591 fF on full1_fire5, of 5 fF |
 | routed check | pass: DRC clean, LVS matches |
 
-These figures come from `make block` at commit 1dbb296, which added jw_latch_1 to the rings, and
-`signoff run signoff/jetway.toml` passed its routed check on the same build.
+These figures come from `make block` on commit e6adc1d with the flow of the commit after it, and
+`signoff run signoff/jetway.toml --only routed` passed on the same build. The largest fire load is
+the latch's 2.604 fF of pin and 1.987 fF of routed wire at tt. tests/test_flow.py sums the same two
+figures from the Liberty and the SPEF and gets the printed load.
+
+The margin of 0.41 fF is thin. Placement knows nothing of the fire limit, so a change that moves a
+latch further from its stage can stop the flow.
