@@ -116,15 +116,15 @@ GDS is built, never committed.
 
 ## Times
 
-These are the stage times that `.ci/run` printed on a clean clone of commit 3e92307, with an empty
-HOME, held to two cores by `taskset -c 0,1`. The limit is 60 minutes.
+These are the stage times that `.ci/run` printed on a clean clone of commit 8cc624d, with an empty
+HOME, held to two cores by `taskset -c 0,1`. The whole run took 174 s. The limit is 60 minutes.
 
 | stage | time |
 |---|---|
-| setup | 6 s |
+| setup | 7 s |
 | tests | 42 s |
 | build | 3 s |
-| liberty | 66 s |
-| block | 4 s |
-| signoff | SIGNOFF_TIME |
-| loops | LOOPS_TIME |
+| liberty | 72 s |
+| block | 5 s |
+| signoff | 44 s |
+| loops | 1 s |

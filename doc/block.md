@@ -63,7 +63,7 @@ You build the block with `make block`. The flow runs these steps.
 | largest fire load, ss | 4.591 fF on full1_fire5, of 5 fF |
 | routed check | pass: DRC clean, LVS matches |
 
-These figures come from `make block` on commit e6adc1d with the flow of the commit after it, and
+These figures come from `make block` at commit 8cc624d, and
 `signoff run signoff/jetway.toml --only routed` passed on the same build. The largest fire load is
 the latch's 2.604 fF of pin and 1.987 fF of routed wire at tt. tests/test_flow.py sums the same two
 figures from the Liberty and the SPEF and gets the printed load.
