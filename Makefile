@@ -6,8 +6,8 @@ CELLS := $(shell $(PYTHON) -m jetway.build cells)
 LOGIC_CELLS := $(shell $(PYTHON) -m jetway.build logic)
 CORNERS := tt ss
 
-.PHONY: all gds cdl lef verilog tech spec lib extract block views test signoff clean
-all: gds cdl lef lib verilog tech spec block
+.PHONY: all gds cdl lef verilog tech spec benches lib extract block views test signoff clean
+all: gds cdl lef lib verilog tech spec benches block
 
 gds: $(addprefix gds-,$(CELLS))
 cdl: $(addprefix cdl-,$(CELLS))
@@ -37,6 +37,10 @@ tech:
 spec:
 	mkdir -p build/doc
 	$(PYTHON) -m jetway.specdoc build/doc/spec.md
+
+# the ring benches, from the same description as jw_demo's rings
+benches:
+	$(PYTHON) -m demo.rings build/benches
 
 # place and route jw_demo
 block: gds lef tech

@@ -1,4 +1,7 @@
-"""GasP rings of jw_demo."""
+"""GasP rings of jw_demo and their benches."""
+
+import pathlib
+import sys
 
 WHAT = ("two rings of ten 6/4 GasP stages, one with one full stage and one with one empty stage, each "
         "stage's fire driving a latch of the ring's data bit, which flips each lap")
@@ -66,3 +69,217 @@ def instances():
         found += ring_instances(name)
         found.append((f"{name}_data_buffer", "jw_inv_1", {"A": data_wire(name, 0), "Y": f"{name}_data_out"}))
     return found
+
+
+# Ring benches ------------------------------------------------------------------------------------
+BENCH_GENERATOR = "demo/rings.py"
+
+# the stage whose pulses give laps and the lap time, and one stage of each form for its gates
+LAP_STAGE = 5
+LOADED_WIRE = 5
+
+# a fixed simulated time a ring, for at least 6 laps at ss with 10 fF on one wire
+STOP_NS = {"full1": 40, "empty1": 30}
+CLEAR_NS = 1
+STEP_PS = 5
+
+# the FO3 chain of benches/fo3.sp: stage 3 is measured, the stages after it load it by three
+FO3_STAGES = 5
+
+
+def named_stages(ring):
+    """{form: stage} of the one odd stage and the lap stage, which are of the two forms."""
+    cells = stage_cells(ring)
+    return {cells[0][-1]: 0, cells[LAP_STAGE][-1]: LAP_STAGE}
+
+
+def _instance(name, cell, pins):
+    """A SPICE instance line in the cell's CDL port order, the rails on vdd and 0."""
+    from jetway import build
+    nets = dict(pins, VDD="vdd", VSS="0")
+    return f"X{name} {' '.join(nets[pin] for pin in build.circuits()[cell].ports)} {cell}"
+
+
+def _crossing(result, node, edge, after, before, which):
+    """Control lines that set result to the first or last crossing of node's 50% level by edge
+    ("rise" or "fall") between the times after and before, from the saved vectors."""
+    sense = "(a lt 0) and (b ge 0)" if edge == "rise" else "(a ge 0) and (b lt 0)"
+    pick = ("vecmin(tc * w + 1 * (1 - w))" if which == "first" else "vecmax(tc * w)")
+    return [f"let x = v({node}) - half",
+            "let a = x[0, n - 2]",
+            "let b = x[1, n - 1]",
+            f"let w = {sense} and (ta gt {after}) and (ta lt {before})",
+            "let tc = ta + (0 - a) * (tb - ta) / (b - a + (b eq a))",
+            f"let {result} = {pick}"]
+
+
+def _stage_gates(ring, form, stage):
+    """Control lines for one named stage: in its first firing of the second half, the 50% delay of
+    each gate around both five-gate loops, its latency from state wire to state wire along its
+    gates, and its fire width."""
+    inner = f"x{ring}_stage{stage}"
+    node = {"pred": state_wire(ring, stage - 1), "succ": state_wire(ring, stage), "fire": f"{ring}_fire{stage}",
+            "pred_bar": f"{inner}.pred_bar", "go": f"{inner}.go", "go_bar": f"{inner}.go_bar",
+            "fire_bar": f"{inner}.fire_bar"}
+    t = f"t_{form}"
+    lines = [f"* stage {stage}, jw_gasp64_{form}"]
+    lines += _crossing(f"{t}_fire_rise", node["fire"], "rise", "half_time", "stop_time", "first")
+
+    # the edges that lead up to the firing, the last of each before it
+    if ring == "full1":
+        chain = [("pred", "rise"), ("pred_bar", "fall"), ("go", "rise"), ("go_bar", "fall")]
+    else:
+        chain = [("succ", "fall"), ("go", "rise"), ("go_bar", "fall")]
+    for net, edge in chain:
+        lines += _crossing(f"{t}_{net}_{edge}", node[net], edge, f"{t}_fire_rise - lap_time", f"{t}_fire_rise", "last")
+
+    # the edges of the pulse's two loops, the first of each after the firing
+    for net, edge in [("pred", "fall"), ("pred_bar", "rise"), ("fire_bar", "fall"), ("succ", "rise"),
+                      ("go", "fall"), ("go_bar", "rise"), ("fire", "fall")]:
+        lines += _crossing(f"{t}_{net}_{edge}", node[net], edge, f"{t}_fire_rise", f"{t}_fire_rise + lap_time", "first")
+
+    # N falls on the first of its inputs to rise
+    lines += [f"let {t}_inputs = vector(2)", f"let {t}_inputs[0] = {t}_pred_bar_rise",
+              f"let {t}_inputs[1] = {t}_succ_rise", f"let {t}_first_input = vecmin({t}_inputs)"]
+    gates = [("D", f"{t}_pred_fall - {t}_fire_rise"),
+             ("I1", f"{t}_pred_bar_rise - {t}_pred_fall"),
+             ("I4", f"{t}_fire_bar_fall - {t}_fire_rise"),
+             ("P", f"{t}_succ_rise - {t}_fire_bar_fall"),
+             ("N", f"{t}_go_fall - {t}_first_input"),
+             ("I2", f"{t}_go_bar_rise - {t}_go_fall"),
+             ("I3", f"{t}_fire_fall - {t}_go_bar_rise")]
+    for gate, expression in gates:
+        lines.append(f"let gate_{form}_{gate}_ps = ({expression}) * 1e12")
+    names = [f"gate_{form}_{gate}_ps" for gate, _ in gates]
+    lines += [f"let loop_{form} = vector({len(names)})"]
+    lines += [f"let loop_{form}[{i}] = {name}" for i, name in enumerate(names)]
+    lines += [f"let gate_spread_{form}_pct = 100 * (vecmax(loop_{form}) - vecmin(loop_{form})) / mean(loop_{form})",
+              f"let fire_width_{form}_fo3 = ({t}_fire_fall - {t}_fire_rise) / fo3"]
+
+    # the path from state wire to state wire, gate by gate
+    if ring == "full1":
+        path = [("I1", f"{t}_pred_bar_fall - {t}_pred_rise"), ("N", f"{t}_go_rise - {t}_pred_bar_fall"),
+                ("I2", f"{t}_go_bar_fall - {t}_go_rise"), ("I3", f"{t}_fire_rise - {t}_go_bar_fall"),
+                ("I4", f"{t}_fire_bar_fall - {t}_fire_rise"), ("P", f"{t}_succ_rise - {t}_fire_bar_fall")]
+        latency = f"fwd_{form}_fo3"
+        span = f"({t}_succ_rise - {t}_pred_rise) / fo3"
+    else:
+        path = [("N", f"{t}_go_rise - {t}_succ_fall"), ("I2", f"{t}_go_bar_fall - {t}_go_rise"),
+                ("I3", f"{t}_fire_rise - {t}_go_bar_fall"), ("D", f"{t}_pred_fall - {t}_fire_rise")]
+        latency = f"rev_{form}_fo3"
+        span = f"({t}_pred_fall - {t}_succ_fall) / fo3"
+    for gate, expression in path:
+        lines.append(f"let path_{form}_{gate}_ps = ({expression}) * 1e12")
+    lines.append(f"let {latency} = {span}")
+    printed = names + [f"gate_spread_{form}_pct", f"fire_width_{form}_fo3"]
+    printed += [f"path_{form}_{gate}_ps" for gate, _ in path] + [latency]
+    return lines, printed
+
+
+def lap_reader(node, stop_ns, latency):
+    """Control lines that read the pulses of node in the second half of a run of stop_ns: laps, their
+    count (a stall leaves none); the lap time, the span of their rises over the count less one, as
+    latency, a tenth of it in FO3; and the mean width of the pulses that rise and fall there. They
+    need fo3 and half set before them."""
+    return ["let n = length(time)",
+            "let ta = time[0, n - 2]",
+            "let tb = time[1, n - 1]",
+            f"let stop_time = {stop_ns}e-9",
+            f"let half_time = {stop_ns / 2}e-9",
+            f"let x = v({node}) - half",
+            "let a = x[0, n - 2]",
+            "let b = x[1, n - 1]",
+            "let tc = ta + (0 - a) * (tb - ta) / (b - a + (b eq a))",
+            "let rises = (a lt 0) and (b ge 0) and (ta gt half_time)",
+            "let laps = mean(rises) * length(rises)",
+            "echo \"laps = $&laps\"",
+            "if laps > 1",
+            "let first_rise = vecmin(tc * rises + 1 * (1 - rises))",
+            "let last_rise = vecmax(tc * rises)",
+            "let lap_time = (last_rise - first_rise) / (laps - 1)",
+            f"let {latency} = lap_time / {STAGES} / fo3",
+            "let lap_fo3 = lap_time / fo3",
+            f"echo \"{latency} = $&{latency}\"",
+            "echo \"lap_fo3 = $&lap_fo3\"",
+            "",
+            "* the pulses that rise and fall inside the second half",
+            "let falls = (a ge 0) and (b lt 0) and (ta gt first_rise)",
+            "let fall_count = mean(falls) * length(falls)",
+            "let rise_sum = mean(tc * rises) * length(rises)",
+            "let fall_sum = mean(tc * falls) * length(falls)",
+            "if fall_count < laps",
+            "let rise_sum = rise_sum - last_rise",
+            "end",
+            "let fire_width_lap_fo3 = (fall_sum - rise_sum) / fall_count / fo3",
+            "echo \"fire_width_lap_fo3 = $&fire_width_lap_fo3\"",
+            "end"]
+
+
+def deck(ring, stop_ns=None, step_ps=STEP_PS):
+    """The ring bench of one ring of jw_demo: its stages, latches and master clear buffers from the
+    same description, its own FO3 chain, and the measures. stop_ns and step_ps change the run for
+    tests only."""
+    latency = "fwd_fo3" if ring == "full1" else "rev_fo3"
+    lines = [f"* ring_{ring} bench",
+             f"* Generated by {BENCH_GENERATOR}; do not edit.",
+             f"* the ring {ring} of jw_demo with its own FO3 chain, csw on state wire {LOADED_WIRE}",
+             ".param csw=0",
+             "Vdd vdd 0 {vdd}",
+             f"Vmc mc 0 pwl(0 {{vdd}} {CLEAR_NS}n {{vdd}} {CLEAR_NS}.05n 0)",
+             "Vin in 0 pulse(0 {vdd} 100p 50p 50p 1n 2n)",
+             "",
+             "* master clear through the block's buffers, the ring and its data bit out"]
+    parts = [(name, cell, pins) for name, cell, pins in instances() if name.startswith(("mc_inv", f"{ring}_"))]
+    lines += [_instance(name, cell, pins) for name, cell, pins in parts]
+    lines += [f"Ccsw {state_wire(ring, LOADED_WIRE)} 0 {{csw}}", "", "* FO3 chain: stage 3 measured"]
+    for i in range(1, FO3_STAGES + 1):
+        source = "in" if i == 1 else f"j{i - 1}"
+        lines.append(_instance(f"j{i}", "jw_inv_1", {"A": source, "Y": f"j{i}"}))
+        for load in ("a", "b") + (("c",) if i == FO3_STAGES else ()):
+            lines.append(_instance(f"j{i}{load}", "jw_inv_1", {"A": f"j{i}", "Y": f"j{i}{load}"}))
+
+    stop = stop_ns or STOP_NS[ring]
+    control = [".control",
+               "set num_threads=1",
+               f"tran 1p {stop}n 0 {step_ps}p",
+               "let half = 0.5 * v(vdd)[0]",
+               "meas tran fo3_fall trig v(j2) val=$&half rise=1 targ v(j3) val=$&half fall=1",
+               "meas tran fo3_rise trig v(j2) val=$&half fall=1 targ v(j3) val=$&half rise=1",
+               "let fo3 = 0.5 * (fo3_fall + fo3_rise)",
+               "let fo3_ps = fo3 * 1e12",
+               "echo \"fo3_ps = $&fo3_ps\"",
+               "",
+               "",
+               "* pulses of the lap stage in the second half: a stall leaves none",
+               *lap_reader(f"{ring}_fire{LAP_STAGE}", stop, latency),
+               "",
+               "if laps > 1"]
+    printed = []
+    for form, stage in sorted(named_stages(ring).items()):
+        body, names = _stage_gates(ring, form, stage)
+        control += ["", *body]
+        printed += names
+    control += [f"echo \"{name} = $&{name}\"" for name in printed]
+    control += ["", "* the worse of the two forms", "let widths = vector(2)", "let widths[0] = fire_width_e_fo3",
+                "let widths[1] = fire_width_f_fo3", "let fire_width_fo3 = vecmax(widths)",
+                "echo \"fire_width_fo3 = $&fire_width_fo3\""]
+    if ring == "full1":
+        control += ["let spreads = vector(2)", "let spreads[0] = gate_spread_e_pct", "let spreads[1] = gate_spread_f_pct",
+                    "let gate_spread_pct = vecmax(spreads)", "echo \"gate_spread_pct = $&gate_spread_pct\""]
+    control += ["end", ".endc", ".end"]
+    return "\n".join(lines + [""] + control) + "\n"
+
+
+def write_benches(folder):
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for ring in RINGS:
+        path = folder / f"ring_{ring}.sp"
+        path.write_text(deck(ring))
+        print(f"rings: wrote {path}")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        sys.exit("usage: python -m demo.rings OUT_FOLDER")
+    write_benches(sys.argv[1])

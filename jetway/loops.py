@@ -25,6 +25,9 @@ MAX_PATH_STEPS = 100000
 SCALE = {"": 0, "t": 12, "g": 9, "meg": 6, "k": 3, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15}
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
 
+# a piece of a net, as signoff extract names it with parasitics = "rc"
+PIECE = re.compile(r"(.+?)__.+")
+
 
 class LoopError(Exception):
     """A netlist that the check cannot read or classify; the message names the file and line."""
@@ -47,12 +50,21 @@ class Device:
 
 
 @dataclasses.dataclass(frozen=True)
+class Resistor:
+    name: str
+    a: str
+    b: str
+    line: int
+
+
+@dataclasses.dataclass(frozen=True)
 class Cell:
     name: str
     ports: tuple
     devices: tuple
     path: str
     line: int
+    resistors: int = 0
 
 
 @dataclasses.dataclass(frozen=True)
@@ -129,11 +141,68 @@ def _device(words, path, line):
     w, l = _um(values["w"], where) * _number(values.get("m", "1"), where), _um(values["l"], where)
     if w <= 0 or l <= 0:
         raise LoopError(f"{where}: device {name} has w = {w} um, l = {l} um")
-    if d == s and d not in RAILS:
-        raise LoopError(f"{where}: cannot classify {name}: its drain and source are both {d}")
-    if d in RAILS and s in RAILS:
-        raise LoopError(f"{where}: cannot classify {name}: its channel joins {d} and {s} only")
     return Device(name, KINDS[model.lower()], d, g, s, w, l, line)
+
+
+def _channel(device, path):
+    """Refuse a device whose channel serves no gate, once its nets are joined."""
+    where = f"{path}:{device.line}"
+    if device.d == device.s and device.d not in RAILS:
+        raise LoopError(f"{where}: cannot classify {device.name}: its drain and source are both {device.d}")
+    if device.d in RAILS and device.s in RAILS:
+        raise LoopError(f"{where}: cannot classify {device.name}: its channel joins {device.d} and {device.s} only")
+
+
+def _resistor(words, path, line):
+    """One resistor line: name a b value."""
+    where = f"{path}:{line}"
+    if len(words) != 4:
+        raise LoopError(f"{where}: cannot read the resistor line {' '.join(words)!r}")
+    ohms = _number(words[3], where)
+    if ohms <= 0:
+        raise LoopError(f"{where}: resistor {words[0]} has {words[3]} ohms")
+    return Resistor(words[0], _net(words[1]), _net(words[2]), line)
+
+
+def _owner(net):
+    """The net that a piece NET__* belongs to; any other name is its own."""
+    found = PIECE.fullmatch(net)
+    return _net(found.group(1)) if found else net
+
+
+def _join(devices, resistors, path):
+    """The devices with each resistor-joined group of pieces as one net, named by its piece that
+    is no NET__* piece."""
+    group = {}
+
+    def root(net):
+        while group.setdefault(net, net) != net:
+            net = group[net]
+        return net
+
+    # join each net's pieces; a resistor between two nets is a device that no gate holds
+    for resistor in resistors:
+        owners = _owner(resistor.a), _owner(resistor.b)
+        if owners[0] != owners[1]:
+            raise LoopError(f"{path}:{resistor.line}: resistor {resistor.name} joins two nets, "
+                            f"{resistor.a} and {resistor.b}")
+        group[root(resistor.a)] = root(resistor.b)
+
+    # name each group by its net, else by its least piece
+    members = {}
+    for net in list(group):
+        members.setdefault(root(net), []).append(net)
+    name = {}
+    for nets in members.values():
+        plain = [net for net in nets if not PIECE.fullmatch(net)]
+        for net in nets:
+            name[net] = plain[0] if plain else min(nets)
+
+    def joined(net):
+        return name.get(net, net)
+
+    return [dataclasses.replace(device, d=joined(device.d), g=joined(device.g), s=joined(device.s))
+            for device in devices]
 
 
 def read(path):
@@ -147,17 +216,22 @@ def read(path):
             if current or len(words) < 2:
                 raise LoopError(f"{where}: cannot read {text!r}")
             ports = tuple(_net(port) for port in words[2:])
-            current = {"name": words[1], "ports": ports, "devices": [], "line": number}
+            current = {"name": words[1], "ports": ports, "devices": [], "resistors": [], "line": number}
         elif head == ".ends":
             if not current:
                 raise LoopError(f"{where}: .ends without .subckt")
-            cells.append(Cell(current["name"], current["ports"], tuple(current["devices"]), str(path),
-                              current["line"]))
+            devices = _join(current["devices"], current["resistors"], path)
+            for device in devices:
+                _channel(device, path)
+            cells.append(Cell(current["name"], current["ports"], tuple(devices), str(path), current["line"],
+                              len(current["resistors"])))
             current = None
         elif head == ".end" and not current:
             continue
         elif current and head[0] in "mx":
             current["devices"].append(_device(words, path, number))
+        elif current and head[0] == "r":
+            current["resistors"].append(_resistor(words, path, number))
         elif current and head[0] == "c" and len(words) == 4:
             _number(words[3], where)
         else:
@@ -361,7 +435,8 @@ def main(paths):
             failed += 1
             continue
         for cell in cells:
-            print(f"{path}: {cell.name}, {len(cell.devices)} transistors")
+            joined = f", {cell.resistors} resistors joined" if cell.resistors else ""
+            print(f"{path}: {cell.name}, {len(cell.devices)} transistors{joined}")
             try:
                 results = check(cell)
             except LoopError as error:

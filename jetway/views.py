@@ -14,6 +14,8 @@ def main():
     for name in ("jw_tech.lef", "jw_site.lef"):
         shutil.copyfile(ROOT / "build/tech" / name, ROOT / "lef" / name)
     shutil.copyfile(ROOT / "build/doc/spec.md", ROOT / "doc/spec.md")
+    for deck in sorted((ROOT / "build/benches").glob("ring_*.sp")):
+        shutil.copyfile(deck, ROOT / "benches" / deck.name)
     (ROOT / "lib").mkdir(exist_ok=True)
     for liberty in sorted((ROOT / "build/lib").glob("jw_stage_*.lib")):
         shutil.copyfile(liberty, ROOT / "lib" / liberty.name)

@@ -3,6 +3,7 @@
 import importlib.util
 import pathlib
 import re
+import shutil
 import subprocess
 import sys
 
@@ -51,6 +52,31 @@ def extracted_form(cdl_path, folder):
     return path
 
 
+def extracted_rc_form(cdl_path, folder):
+    """The extracted form with resistance, as signoff extract writes it with parasitics = "rc": each
+    device terminal on a piece NET__*, one to three resistors from the piece named NET."""
+    lines, resistors = [], []
+    for line in extracted_form(cdl_path, folder).read_text().splitlines():
+        words = line.split()
+        if words[0] == "*":
+            line = line.replace("an extracted netlist", "an extracted netlist with resistance")
+        elif words[0][0] == "X":
+            device = int(words[0][1:])
+            for terminal in range(1, 5):
+                net = words[terminal]
+                chain = [net] + [f"{net}__a_{device}_{terminal}t{n}" for n in range(1 + (device + terminal) % 3)]
+                for a, b in zip(chain, chain[1:]):
+                    resistors.append(f"{a} {b}" if (device + terminal) % 2 else f"{b} {a}")
+                words[terminal] = chain[-1]
+            line = " ".join(words)
+        elif words[0] == ".ends":
+            lines += [f"Rw{n} {pair} {1 + n % 7}.25" for n, pair in enumerate(resistors)]
+        lines.append(line)
+    path = folder / f"{cdl_path.stem}_rc.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 def run(path):
     """The check's (passed, text) lines for the one cell of a netlist."""
     cells = loops.read(path)
@@ -68,11 +94,15 @@ def failures(path):
 
 # The real stage ----------------------------------------------------------------------------------
 @pytest.mark.parametrize("cell", STAGES)
-@pytest.mark.parametrize("form", ["cdl", "extracted"])
+@pytest.mark.parametrize("form", ["cdl", "extracted", "extracted_rc"])
 def test_real_stage_passes_5_5_6_4(tmp_path, cell, form):
     path = real_cdl(tmp_path, cell)
     if form == "extracted":
         path = extracted_form(path, tmp_path)
+    if form == "extracted_rc":
+        path = extracted_rc_form(path, tmp_path)
+        text = path.read_text()
+        assert text.count("\nRw") > 100 and "__" in text
     counts = LOOP_COUNTS["jw_gasp64"]
     assert (counts["loop"], counts["forward"], counts["reverse"]) == (5, 6, 4)
     results = run(path)
@@ -170,6 +200,119 @@ def test_variant_in_lower_or_upper_case_has_the_hand_counted_gates(cell, hand, v
         {(tuple(sorted(devices)), inputs, outputs, keepers) for devices, inputs, outputs, keepers in hand.values()}
 
 
+# Extraction with resistance ----------------------------------------------------------------------
+def nets(cell):
+    return {device.name: (device.d, device.g, device.s) for device in cell.devices}
+
+
+@pytest.mark.parametrize("case, want, resistors", [
+    ("resistor.spice", {"X0": ("pred_bar", "pred", "VDD")}, 1),
+    ("rc_port_piece.spice", {"X0": ("pred_bar", "pred", "VDD"), "X1": ("pred_bar", "pred", "VSS")}, 4),
+    ("rc_chain.spice", {"X0": ("fire", "go_bar", "VDD")}, 3),
+])
+def test_pieces_join_the_net_that_names_them(case, want, resistors):
+    cell = loops.read(CASES / case)[0]
+    print(f"{case}: {nets(cell)}, {cell.resistors} resistors")
+    assert nets(cell) == want
+    assert cell.resistors == resistors
+
+
+def test_pieces_join_in_upper_case(tmp_path):
+    path = tmp_path / "rc_port_piece_upper.spice"
+    path.write_text((CASES / "rc_port_piece.spice").read_text().upper())
+    cell = loops.read(path)[0]
+    print(f"{path.name}: {nets(cell)}")
+    assert nets(cell) == {"X0": ("pred_bar", "pred", "VDD"), "X1": ("pred_bar", "pred", "VSS")}
+
+
+def reordered(case, folder):
+    """The case with its resistor lines in reverse order and each resistor's ends swapped."""
+    lines = (CASES / case).read_text().splitlines()
+    first = next(n for n, line in enumerate(lines) if line.startswith("R"))
+    last = max(n for n, line in enumerate(lines) if line.startswith("R"))
+    swapped = [" ".join([words[0], words[2], words[1], words[3]])
+               for words in (line.split() for line in reversed(lines[first:last + 1]))]
+    path = folder / case.replace(".spice", "_reordered.spice")
+    path.write_text("\n".join(lines[:first] + swapped + lines[last + 1:]) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("case", ["rc_chain.spice", "rc_port_piece.spice"])
+def test_pieces_join_in_either_order(tmp_path, case):
+    want = nets(loops.read(CASES / case)[0])
+    path = reordered(case, tmp_path)
+    got = nets(loops.read(path)[0])
+    print(f"{path.name}: {got}")
+    assert got == want
+
+
+@pytest.mark.parametrize("order", ["as_written", "reordered"])
+def test_pieces_joined_to_no_named_piece_take_the_least_name(tmp_path, order):
+    case = "rc_unnamed_pieces.spice"
+    path = CASES / case if order == "as_written" else reordered(case, tmp_path)
+    cell = loops.read(path)[0]
+    print(f"{path.name}: {nets(cell)}")
+    assert nets(cell) == {"X0": ("go__a_688_370t0", "succ", "VDD"), "X1": ("go__a_688_370t0", "mc", "VSS")}
+
+
+@pytest.mark.parametrize("case, message", [
+    ("rc_between_ports.spice", "resistor Rw1 joins two nets, pred and succ"),
+    ("rc_between_nets.spice", "resistor Rw0 joins two nets, go_bar and pred_bar"),
+    ("rc_between_pieces.spice", "resistor Rw2 joins two nets, pred__a_21_54t0 and succ__a_1154_54t0"),
+])
+def test_resistor_between_two_nets_fails_naming_its_line(case, message):
+    with pytest.raises(loops.LoopError) as error:
+        loops.read(CASES / case)
+    print(f"{case}: {error.value}")
+    line = next(n for n, text in enumerate((CASES / case).read_text().splitlines(), 1)
+                if text.startswith(message.split()[1] + " "))
+    assert str(error.value) == f"{CASES / case}:{line}: {message}"
+
+
+def test_transistor_between_two_pieces_of_one_net_fails():
+    case = CASES / "rc_shorted_device.spice"
+    with pytest.raises(loops.LoopError) as error:
+        loops.read(case)
+    print(f"{case.name}: {error.value}")
+    assert str(error.value) == f"{case}:3: cannot classify X0: its drain and source are both fire"
+
+
+@pytest.fixture(scope="module")
+def signoff_extracted(tmp_path_factory):
+    """The stages as signoff extract writes them today, with the parasitics that signoff/jetway.toml sets."""
+    signoff = shutil.which("signoff")
+    assert signoff, "signoff is not on PATH"
+    folder = tmp_path_factory.mktemp("extracted")
+    print(f"extracting {' '.join(STAGES)} with signoff extract into {folder}")
+    run = subprocess.run([signoff, "extract", "signoff/jetway.toml", *STAGES, "--to", str(folder)], cwd=ROOT,
+                         capture_output=True, text=True)
+    print(run.stdout + run.stderr)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return folder
+
+
+@pytest.mark.parametrize("cell", STAGES)
+def test_signoff_extracted_stage_passes_5_5_6_4(signoff_extracted, cell):
+    results = run(signoff_extracted / f"{cell}.spice")
+    assert [text for passed, text in results if passed] == [
+        f"{cell}: the shortest loop through pred has 5 gates",
+        f"{cell}: the shortest loop through succ has 5 gates",
+        f"{cell}: the shortest forward path from pred to succ has 6 gates",
+        f"{cell}: the shortest reverse path from succ to pred has 4 gates"]
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="a listed miss: signoff's extraction with resistance refuses the stages, since Magic "
+                          "leaves their untapped n-well a piece apart from VDD, so signoff/jetway.toml keeps "
+                          "parasitics \"c\" and the netlists have no resistor")
+@pytest.mark.parametrize("cell", STAGES)
+def test_signoff_extracted_stage_has_resistance(signoff_extracted, cell):
+    found = loops.read(signoff_extracted / f"{cell}.spice")[0]
+    print(f"{cell}: {len(found.devices)} transistors, {found.resistors} resistors joined")
+    assert found.resistors > 0
+    assert not [net for device in found.devices for net in (device.d, device.g, device.s) if "__" in net]
+
+
 # Gates not driven both ways ----------------------------------------------------------------------
 # the real stages are the cases at the limits: a logic gate pulled both ways by logic, a state wire
 # pulled one way by its keeper alone
@@ -260,7 +403,10 @@ def test_keeper_stack_with_one_long_device_is_a_keeper(case):
     ("bad_number.cdl", 3, "cannot read the number '0.24q'"),
     ("unknown_model.cdl", 4, "cannot classify MI1P: nokit_pmos is not"),
     ("rail_to_rail.cdl", 4, "cannot classify MX: its channel joins VDD and VSS only"),
-    ("resistor.spice", 4, "cannot read 'R0 pred_bar pred_bar_1 12.5'"),
+    ("rc_garbled_value.spice", 4, "cannot read the number '12.5q'"),
+    ("rc_garbled_short.spice", 4, "cannot read the resistor line 'R0 pred pred__a_21_54t0'"),
+    ("rc_garbled_long.spice", 4, "cannot read the resistor line 'R0 pred pred__a_21_54t0 12.5 tc1=0.001'"),
+    ("rc_zero_ohms.spice", 4, "resistor R0 has 0 ohms"),
     ("garbled_capacitor.spice", 4, "cannot read 'Cw0 pred VSS'"),
     ("unclosed.cdl", 2, ".subckt jw_gasp64_unclosed has no .ends"),
     ("stray_continuation.cdl", 1, "continuation line with nothing before it"),
@@ -325,6 +471,26 @@ def test_command_passes_the_variants():
     run = command(*(CASES / f"{cell}_{variant}.cdl" for cell in STAGES for variant in VARIANTS))
     assert run.returncode == 0
     assert run.stdout.splitlines()[-1] == "loops: cells checked 10, failures 0"
+
+
+def test_command_passes_the_stages_with_resistance(tmp_path):
+    paths = [extracted_rc_form(real_cdl(tmp_path, cell), tmp_path) for cell in STAGES]
+    run = command(*paths)
+    assert run.returncode == 0
+    for path, cell in zip(paths, STAGES):
+        transistors, resistors = (sum(line.startswith(head) for line in path.read_text().splitlines())
+                                  for head in ("X", "Rw"))
+        assert f"{path}: {cell}, {transistors} transistors, {resistors} resistors joined" in run.stdout.splitlines()
+    assert run.stdout.count("PASS ") == 8 and "FAIL" not in run.stdout
+    assert run.stdout.splitlines()[-1] == "loops: cells checked 2, failures 0"
+
+
+def test_command_fails_on_a_resistor_between_two_ports_beside_a_good_stage(tmp_path):
+    run = command(CASES / "rc_between_ports.spice", extracted_rc_form(real_cdl(tmp_path, "jw_gasp64_e"), tmp_path))
+    assert run.returncode == 1
+    assert f"FAIL {CASES / 'rc_between_ports.spice'}:5: resistor Rw1 joins two nets, pred and succ" in run.stdout
+    assert run.stdout.count("PASS jw_gasp64_e: ") == 4
+    assert run.stdout.splitlines()[-1] == "loops: cells checked 1, failures 1"
 
 
 def test_command_fails_on_a_lost_pull_up_beside_a_good_stage(tmp_path):
