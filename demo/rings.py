@@ -78,7 +78,7 @@ BENCH_GENERATOR = "demo/rings.py"
 LAP_STAGE = 5
 LOADED_WIRE = 5
 
-# a fixed simulated time a ring, for at least 6 laps at ss with 10 fF on one wire
+# a fixed simulated time a ring: at ss with 10 fF on one wire, at least 6 laps in the whole run and 4 in its second half
 STOP_NS = {"full1": 40, "empty1": 30}
 CLEAR_NS = 1
 STEP_PS = 5

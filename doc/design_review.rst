@@ -98,9 +98,10 @@ part is not built yet says so, with the plan step that builds it, and stands in 
        long succ wire past half supply within the fire pulse loses the word to its keeper, and with
        the loads swapped it sends the word twice.
      - cells/gasp64, ring benches, swcap
-     - The template specification states the largest routed load, 10 fF, on a state wire. The locked
-       rows ring_full1_loaded_* and ring_empty1_loaded_* run the rings with that load on one wire,
-       and block_state_wire_load holds the routed block to it. Not built yet (plan steps 3 and 6).
+     - benches/ring_full1.sp and ring_empty1.sp run with 10 fF on one state wire at tt and ss. The
+       rows ring_full1_loaded_* and ring_empty1_loaded_* pass in the `signoff run` of commit 0690cb0,
+       each ring keeping 4 laps or more, and swcap holds the routed block's state wires to 4.80 fF at
+       most, under the 10 fF that the rows simulate.
    * - C2
      - The end wires of a FIFO have only one keeper, so a pausing sink or source lets leakage move
        the wire and a word is lost or added.
@@ -117,8 +118,10 @@ part is not built yet says so, with the plan step that builds it, and stands in 
    * - R1
      - swcap cannot run as a command bench on the block
      - swcap
-     - swcap names the stage cells, reads their extracted pin capacitance and says no_corners. Not
-       built yet (plan step 6).
+     - benches/swcap.py names both stage cells, simulates their pred and succ pins from the extracted
+       netlists, reads the routed wires from the block's SPEF and says no_corners. Row
+       block_state_wire_load passes. tests/test_swcap.py holds a wire just past 10 fF, two wires in
+       both orders and each garbled input.
    * - R2
      - jw_gasp91_lh fires through the clear if the empty 6/4 stage follows it
      - ring91 deck generator
@@ -132,11 +135,14 @@ part is not built yet says so, with the plan step that builds it, and stands in 
    * - R4
      - a lap time taken from one interval misses a twin token
      - ring benches
-     - The lap time is the mean over the second half of the run. Not built yet (plan step 6).
+     - The ring benches take the lap time as the span of the second half's pulses over their count
+       less one. tests/test_rings.py shows a twin pulse halving it.
    * - W1
      - resistance extraction breaks the loop check
      - jetway/loops.py
-     - Not built yet (plan step 6).
+     - The loop check joins the resistor-connected pieces of a net and refuses a resistor between two
+       nets, with cases in tests/test_loops.py. signoff cannot yet extract the logic cells with
+       resistance, so no real rc netlist is checked, a 'tool:' row of signoff/pending.
    * - W2
      - the twofifo bench can pass the CI budget
      - twofifo bench
@@ -152,7 +158,8 @@ part is not built yet says so, with the plan step that builds it, and stands in 
    * - W5
      - two of the four stage forms would have no loop spread or pulse width
      - ring benches
-     - Not built yet (plan steps 6 and 7).
+     - Each ring deck prints the gate delays, spread and fire width of both 6/4 forms under their own
+       names. The 9/1 forms come with their benches (plan step 7).
    * - U1
      - the stages' Verilog drives neither state wire, so a ring of them sits at z and x
      - jetway/circuit.py, jetway/char/specify.py

@@ -10,7 +10,7 @@ import sys
 import pytest
 
 from cells.gasp64 import circuit as gasp64
-from jetway import circuit, loops
+from jetway import build, circuit, loops
 from jetway.template import LOOP_COUNTS, T, is_keeper
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -283,6 +283,11 @@ def signoff_extracted(tmp_path_factory):
     signoff = shutil.which("signoff")
     assert signoff, "signoff is not on PATH"
     folder = tmp_path_factory.mktemp("extracted")
+
+    # the tests run before the build, so make the stages' layout and schematic first
+    for cell in STAGES:
+        for view in ("gds", "cdl"):
+            print(f"building {build.build(view, cell)}")
     print(f"extracting {' '.join(STAGES)} with signoff extract into {folder}")
     run = subprocess.run([signoff, "extract", "signoff/jetway.toml", *STAGES, "--to", str(folder)], cwd=ROOT,
                          capture_output=True, text=True)

@@ -130,23 +130,66 @@ is at the least length. The widths are in jetway/template.py (GASP64_WIDTH).
 The order of the NOR's pmos stack matters. succ drives the pmos next to go, so the reverse path is
 as fast as the stack allows. pred_bar drives the middle one.
 
-The sizes were found with trial decks of the two ten-stage rings on the extracted netlists. Each fire
-was loaded with 5 fF, and a second run put 10 fF on one state wire. The trial decks are not in the
-repository. The committed ring benches come later, and until then the latency rows stand in
-signoff/pending.
+The sizes were found with trial decks of the two ten-stage rings, which the ring benches now replace.
 
-| ring | corner | latency a stage | fire pulse | with 10 fF on one wire |
-|---|---|---|---|---|
-| one full stage: forward | tt | 6.49 FO3 | 4.98 FO3 | 6.60 FO3, pulse 5.36 FO3 |
-| one full stage: forward | ss | 6.75 FO3 | 5.22 FO3 | 6.86 FO3, pulse 5.64 FO3 |
-| one empty stage: reverse | tt | 4.57 FO3 | 5.38 FO3 | 4.64 FO3, pulse 5.78 FO3 |
-| one empty stage: reverse | ss | 4.71 FO3 | 5.65 FO3 | 4.78 FO3, pulse 6.09 FO3 |
+## The ring benches
 
-These figures come from `signoff sim` of the trial decks at commit 2125b84, each with its own FO3.
-Every figure that a row of the specification bounds lies inside it. The margins are thin. The
-reverse latency at ss lies 0.09 FO3 under its limit of 4.8. The fire pulse with 10 fF on one wire
-at ss passes 6 FO3, but the specification bounds the pulse only on unloaded wires. A wider NOR
-pull-up would shorten the reverse path and the pulse.
+benches/ring_full1.sp and benches/ring_empty1.sp run the two rings of jw_demo on the extracted
+stages. demo/rings.py writes them from the same description as the block, so each stage drives its
+latch, and master clear passes the block's two buffers. Each bench measures its own FO3 with a
+jw_inv_1 chain, so every figure is a ratio taken in one run. `signoff` runs each bench at tt and ss,
+once unloaded and once with csw = 10 fF on state wire 5.
+
+| figure | how the bench takes it |
+|---|---|
+| laps | rising fire pulses of stage 5 in the second half of the run. A stalled ring gives 0. |
+| fwd_fo3, rev_fo3 | the lap time over ten stages, in FO3. The lap time is the span from the first to the last of those pulses over their count less one. |
+| fire_width_fo3 | the wider of the two forms' fire pulses, 50% to 50% |
+| gate_spread_pct | (max - min) / mean of the seven gate delays around both five-gate loops, the larger of the two forms |
+| fwd_e_fo3, rev_f_fo3 and the like | one stage's latency from state wire to state wire, along its gates, in the first firing of the second half |
+
+The stage of each form is stage 0, the odd one, and stage 5. The run lasts 40 ns for ring_full1 and
+30 ns for ring_empty1. At ss with the 10 fF load that is at least six laps in the whole run and four
+in its second half.
+
+| ring | corner | csw | laps | latency a stage | fire pulse | gate spread |
+|---|---|---|---|---|---|---|
+| one full stage: forward | tt | 0 | 6 | 6.30 FO3 | 5.06 FO3 | 75% |
+| one full stage: forward | tt | 10 fF | 6 | 6.41 FO3 | 5.31 FO3 | 84% |
+| one full stage: forward | ss | 0 | 4 | 6.52 FO3 | 5.29 FO3 | 75% |
+| one full stage: forward | ss | 10 fF | 4 | 6.64 FO3 | 5.56 FO3 | 76% |
+| one empty stage: reverse | tt | 0 | 7 | 4.38 FO3 | 5.17 FO3 | |
+| one empty stage: reverse | tt | 10 fF | 7 | 4.45 FO3 | 5.75 FO3 | |
+| one empty stage: reverse | ss | 0 | 4 | 4.49 FO3 | 5.41 FO3 | |
+| one empty stage: reverse | ss | 10 fF | 4 | 4.56 FO3 | 6.03 FO3 | |
+
+FO3 is 51.5 ps at tt and 81.4 ps at ss. Every row of the specification is met. Two figures lie outside
+10% of their gate count, though inside their rows. The reverse latency at ss is 4.49 FO3, where 4
+gates and 10% give 4.4. The fire pulse of the full form with 10 fF on its succ wire at ss is
+6.03 FO3, and the specification bounds the pulse only on unloaded wires. No resizing was tried for
+either. A wider NOR pull-up would shorten the reverse path and the pulse.
+
+The gate delays around the two loops, unloaded, in ps:
+
+| form | corner | D | I1 | N | I2 | I3 | I4 | P | spread |
+|---|---|---|---|---|---|---|---|---|---|
+| jw_gasp64_e | tt | 43.5 | 55.3 | 67.4 | 46.8 | 46.8 | 37.4 | 46.8 | 61% |
+| jw_gasp64_f | tt | 46.8 | 61.0 | 77.8 | 48.6 | 48.5 | 38.2 | 47.2 | 75% |
+| jw_gasp64_e | ss | 71.3 | 89.7 | 112.0 | 77.0 | 77.4 | 63.7 | 75.7 | 60% |
+| jw_gasp64_f | ss | 76.2 | 98.3 | 129.4 | 80.0 | 80.3 | 64.9 | 75.9 | 75% |
+
+These come from ring_full1, where a token arrives on pred. The stretch row of the specification
+asks for a spread of 25% at most, and every form misses it. N, the three-input NOR, is the slowest
+gate and I4 the fastest. On the forward path the NOR's rise through its three series pmos takes 87 ps
+in jw_gasp64_e at tt.
+
+Along the forward path of jw_gasp64_e at tt the six gates take 54.1, 86.7, 56.0, 40.5, 37.4 and
+46.8 ps, 6.25 FO3 in all. jw_gasp64_f takes 6.68 FO3. Nine of the first and one of the second make
+62.9 FO3, and the lap of the same run is 62.96 FO3.
+
+All these figures come from the `signoff run` of the clean-clone `.ci/run` of commit 0690cb0, on
+netlists with capacitance alone. signoff cannot extract the logic cells with resistance yet, which
+signoff/pending records.
 
 ## Layout
 
