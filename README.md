@@ -119,15 +119,18 @@ GDS is built, never committed.
 
 ## Times
 
-These are the stage times that `.ci/run` printed on a clean clone of commit 8cc624d, with an empty
-HOME, held to two cores by `taskset -c 0,1`. The whole run took 174 s. The limit is 60 minutes.
+These are the stage times that `.ci/run` printed on a clean clone of commit a1df340, with an empty
+HOME, held to two cores by `taskset -c 0,1`. The whole run took 551 s. The limit is 60 minutes.
 
 | stage | time |
 |---|---|
 | setup | 7 s |
-| tests | 42 s |
-| build | 3 s |
-| liberty | 72 s |
-| block | 5 s |
-| signoff | 44 s |
+| tests | 212 s |
+| build | 2 s |
+| liberty | 76 s |
+| block | 4 s |
+| signoff | 249 s |
 | loops | 1 s |
+
+The tests take longest in tests/test_rings.py, which runs ring_full1 at two time steps, and in
+tests/test_flow.py, which runs the block flow on each planted case.
