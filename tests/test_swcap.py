@@ -42,7 +42,7 @@ def figures(text):
 
 
 def stand_in_total(wire, wire_ff):
-    """A wire's load with the stand-in pins of its two stages, summed by hand from demo/rings.py."""
+    """A wire's load with the stand-in pins of its two stages, found from demo/rings.py's wiring."""
     ends = [(cell, pin) for ring in rings.RINGS for _, cell, pins in rings.stages(ring)
             for pin in ("pred", "succ") if pins[pin] == wire]
     assert len(ends) == 2
@@ -50,7 +50,7 @@ def stand_in_total(wire, wire_ff):
 
 
 # Figures of the cases -------------------------------------------------------------------------
-# case: the largest wire alone and its fF, the largest with its stand-in pins and their fF. Hand sums:
+# case: the largest wire alone and its fF, the largest with its stand-in pins and their fF. The sums:
 # full1_sw9 joins full1_stage9/succ (e, 2 fF) and full1_stage0/pred (f, 4 fF); every empty1 wire
 # but sw0 and sw9 joins an f succ (8 fF) and an f pred (4 fF)
 FIGURES = {
