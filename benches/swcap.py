@@ -1,10 +1,8 @@
 """State-wire load of jw_demo."""
 
 import argparse
-import math
 import os
 import pathlib
-import re
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -13,16 +11,14 @@ if str(ROOT) not in sys.path:
 
 from cells.gasp64.circuit import CELLS
 from demo import block, rings
+from jetway import spef
 from jetway.char import decks, grids, logic, sim
 from jetway.char.sim import CharacterisationError
 
-SPEF = ROOT / "build" / "block" / f"{block.DESIGN}.spef"
+SPEF = ROOT / "build" / "block" / f"{block.DESIGN}.spef"  # written by make block
 STATE_PINS = ("succ", "pred")
 FF_PER_PF = 1000
 SIGNOFF = ("NETLIST", "HEADER", "DIR", "CORNER", "PROCESS", "TEMP", "VDD")
-
-NAME_ENTRY = re.compile(r"^\*(\d+)\s+(\S+)$")
-
 
 class SwcapError(RuntimeError):
     """A SPEF, a netlist or a simulation that gives no load."""
@@ -41,66 +37,6 @@ def state_wires():
         if sorted(pin for _, _, pin in ends) != sorted(STATE_PINS):
             raise SwcapError(f"{wire} joins {', '.join(f'{i}/{p}' for i, _, p in ends)}, not one succ and one pred")
     return found
-
-
-def header_value(lines, keyword, path):
-    found = [line[len(keyword):].strip() for line in lines if line.split()[:1] == [keyword]]
-    if len(found) != 1:
-        raise SwcapError(f"{path}: {len(found)} {keyword} lines, not one")
-    return found[0]
-
-
-def read_spef(path):
-    """{net: total capacitance in pF} of a SPEF written with PIN_CAP NONE, by net name."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise SwcapError(f"no {path}: run make block")
-    lines = [line.split("//")[0].strip() for line in path.read_text().splitlines()]
-    lines = [line for line in lines if line]
-
-    # check the header
-    design = header_value(lines, "*DESIGN", path)
-    if design != f'"{block.DESIGN}"':
-        raise SwcapError(f"{path}: *DESIGN {design}, not {block.DESIGN}")
-    if "PIN_CAP NONE" not in re.findall(r'"([^"]*)"', header_value(lines, "*DESIGN_FLOW", path)):
-        raise SwcapError(f"{path}: *DESIGN_FLOW lacks \"PIN_CAP NONE\": its totals would hold the pins")
-    unit = header_value(lines, "*C_UNIT", path)
-    if unit.split() != ["1", "PF"]:
-        raise SwcapError(f"{path}: *C_UNIT {unit}, not 1 PF")
-
-    # read the name map up to the first line that is no entry
-    if "*NAME_MAP" not in lines:
-        raise SwcapError(f"{path}: no *NAME_MAP")
-    names = {}
-    for line in lines[lines.index("*NAME_MAP") + 1:]:
-        entry = NAME_ENTRY.match(line)
-        if not entry:
-            break
-        index, name = entry.groups()
-        if f"*{index}" in names:
-            raise SwcapError(f"{path}: *{index} twice in the *NAME_MAP")
-        names[f"*{index}"] = name
-
-    nets = {}
-    for line in lines:
-        if line.split()[0] != "*D_NET":
-            continue
-        words = line.split()
-        try:
-            value = float(words[2]) if len(words) == 3 else math.nan
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value) or value < 0:
-            raise SwcapError(f"{path}: {line!r} has no total capacitance")
-        if words[1].startswith("*") and words[1] not in names:
-            raise SwcapError(f"{path}: {line!r} names {words[1]}, which the *NAME_MAP lacks")
-        net = names.get(words[1], words[1])
-        if net in nets:
-            raise SwcapError(f"{path}: two *D_NET of {net}")
-        nets[net] = value
-    if not nets:
-        raise SwcapError(f"{path}: no *D_NET")
-    return nets
 
 
 def wire_loads(nets, wires):
@@ -174,12 +110,12 @@ def main(argv=None):
     try:
         given = signoff_environment()
         wires = state_wires()
-        nets = read_spef(arguments.spef)
+        nets = spef.read(arguments.spef, block.DESIGN)
         print(f"swcap: {len(nets)} nets in {arguments.spef}; {len(wires)} state wires of the rings "
               f"{', '.join(rings.RINGS)}")
         wire_ff = wire_loads(nets, wires)
         pin_ff = pin_loads({cell for ends in wires.values() for _, cell, _ in ends}, given)
-    except (SwcapError, CharacterisationError, OSError) as error:
+    except (SwcapError, spef.SpefError, CharacterisationError, OSError) as error:
         sys.exit(f"swcap: FAIL: {error}")
 
     total_ff = {}

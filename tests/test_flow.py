@@ -12,7 +12,7 @@ import pytest
 
 from demo import block
 from flow import def2gds
-from jetway import abstract, build, kitlib, techlef
+from jetway import abstract, build, kitlib, spef, techlef
 from jetway.template import T
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -186,16 +186,6 @@ def test_rows_off_the_track_grid_stop_the_flow(tmp_path, views, layers):
 FIRE_LINE = re.compile(r"^block: fire loads at (\w+): (\d+) nets, the largest (\S+) fF on (\S+)$", re.M)
 
 
-def spef_wire_ff(path, net):
-    """The total wire capacitance of one net in a SPEF written with PIN_CAP NONE, in fF."""
-    text = path.read_text()
-    assert re.search(r'^\*DESIGN_FLOW .*"PIN_CAP NONE"', text, re.M), f"{path.name}: pins' capacitance included"
-    assert re.search(r"^\*C_UNIT 1 PF$", text, re.M), f"{path.name}: capacitance not in pF"
-    names = dict(re.findall(r"^(\*\d+) (\S+)$", text, re.M))
-    index = next(key for key, name in names.items() if name == net)
-    return float(re.search(rf"^\*D_NET {re.escape(index)} (\S+)$", text, re.M).group(1)) * 1000
-
-
 @pytest.mark.openroad
 def test_good_block_fire_loads_stay_within_max_capacitance(good_block):
     folder, status, text = good_block
@@ -224,7 +214,7 @@ def test_largest_fire_load_matches_the_liberty_pins_and_the_spef_wire(good_block
     liberty = ROOT / "lib" / "jw_stage_tt.lib"
     pin_ff = sum(max(kitlib.read(liberty, cells[name]).capacitance(pin, edge) for edge in ("rise", "fall")) * 1e15
                  for name, pin in pins)
-    wire_ff = spef_wire_ff(folder / "build" / "block" / f"{DESIGN}.spef", net)
+    wire_ff = spef.read(folder / "build" / "block" / f"{DESIGN}.spef", DESIGN)[net] * 1e3
     print(f"flow: {net}: pins {[f'{name}/{pin}' for name, pin in pins]} {pin_ff:.4f} fF, wire {wire_ff:.4f} fF, "
           f"sum {pin_ff + wire_ff:.4f} fF, printed {load} fF")
     assert pins and wire_ff > 0

@@ -104,6 +104,7 @@ simulator from master clear on. doc/gasp64.md says how.
 | demo/chains.py, demo/rings.py | the parts of jw_demo: inverter chains, and the two rings of 6/4 stages with a jw_latch_1 on each fire |
 | flow/block.tcl | the OpenROAD flow of jw_demo: floorplan, taps, power grid, placement, routing, the fire-load check, fill |
 | flow/def2gds.py | the block's GDS, from its DEF and the cells' GDS |
+| jetway/spef.py | a reader of the total capacitance of each net in the block's SPEF |
 | benches/ | ngspice decks that `signoff` runs on the extracted netlists |
 | signoff/ | the configuration, the locked limits and the pending list |
 
