@@ -100,6 +100,18 @@ def _instance(name, cell, pins):
     return f"X{name} {' '.join(nets[pin] for pin in build.circuits()[cell].ports)} {cell}"
 
 
+def start_levels(ring):
+    """{state wire: level} that the ring starts from, each wire opposite to the level that its
+    stage's master clear drives, so that a stage that does not clear leaves a wrong count of tokens."""
+    from jetway import build
+    found = {}
+    for _, cell, pins in stages(ring):
+        for drive in build.circuits()[cell].stage.drives:
+            if drive.enable == "mc":
+                found[pins[drive.wire]] = 1 - drive.level
+    return found
+
+
 def _crossing(result, node, edge, after, before, which):
     """Control lines that set result to the first or last crossing of node's 50% level by edge
     ("rise" or "fall") between the times after and before, from the saved vectors."""
@@ -231,7 +243,10 @@ def deck(ring, stop_ns=None, step_ps=STEP_PS):
              "* master clear through the block's buffers, the ring and its data bit out"]
     parts = [(name, cell, pins) for name, cell, pins in instances() if name.startswith(("mc_inv", f"{ring}_"))]
     lines += [_instance(name, cell, pins) for name, cell, pins in parts]
-    lines += [f"Ccsw {state_wire(ring, LOADED_WIRE)} 0 {{csw}}", "", "* FO3 chain: stage 3 measured"]
+    lines += [f"Ccsw {state_wire(ring, LOADED_WIRE)} 0 {{csw}}", "",
+              "* start each state wire opposite to its clear: a stage that does not clear leaves the count wrong"]
+    lines += [f".ic v({wire})={'{vdd}' if level else '0'}" for wire, level in sorted(start_levels(ring).items())]
+    lines += ["", "* FO3 chain: stage 3 measured"]
     for i in range(1, FO3_STAGES + 1):
         source = "in" if i == 1 else f"j{i - 1}"
         lines.append(_instance(f"j{i}", "jw_inv_1", {"A": source, "Y": f"j{i}"}))

@@ -129,8 +129,15 @@ def _device(words, path, line):
     d, g, s = (_net(net) for net in words[1:4])
     if model.lower() not in KINDS:
         raise LoopError(f"{where}: cannot classify {name}: {model} is not {' or '.join(KINDS)}")
+
+    # ngspice reads a comma between a device's parameters as a blank, but refuses one between a
+    # subcircuit call's parameters, or drops the parameter after ` ,`
+    parameters = " ".join(words[6:])
+    if "," in parameters and name[0] in "xX":
+        raise LoopError(f"{where}: cannot read the commas in {name}: ngspice refuses them between the "
+                        f"parameters of a subcircuit call")
     values = {}
-    for word in words[6:]:
+    for word in parameters.replace(",", " ").split():
         key, equals, value = word.partition("=")
         if not equals or not key or not value:
             raise LoopError(f"{where}: cannot read {word!r} in device {name}")

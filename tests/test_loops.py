@@ -16,7 +16,7 @@ from jetway.template import LOOP_COUNTS, T, is_keeper
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "loops"
 STAGES = ("jw_gasp64_e", "jw_gasp64_f")
-VARIANTS = ("upper_models", "comments", "lower", "upper", "continued")
+VARIANTS = ("upper_models", "comments", "lower", "upper", "continued", "commas")
 
 
 def real_cdl(folder, cell):
@@ -188,6 +188,30 @@ def test_variant_passes_5_5_6_4(cell, variant):
     results = run(CASES / f"{cell}_{variant}.cdl")
     assert all(passed for passed, _ in results), results
     assert [int(re.search(r"has (\d+) gates", text).group(1)) for _, text in results] == [5, 5, 6, 4]
+
+
+@pytest.mark.parametrize("cell", STAGES)
+def test_comma_variant_holds_each_form_that_ngspice_reads(cell):
+    lines = [line for line in (CASES / f"{cell}_commas.cdl").read_text().splitlines() if line.startswith("M")]
+    for form in ("u, l=", "u,l=", "u ,l=", "u,, l=", "m=1,"):
+        found = [line.split()[0] for line in lines if form in line]
+        print(f"{cell}_commas: {form!r} in {' '.join(found)}")
+        assert found
+    assert all("," in line for line in lines)
+
+
+@pytest.mark.parametrize("cell", STAGES)
+def test_extracted_stage_with_commas_fails_naming_its_first_device(tmp_path, cell):
+    # put a comma before each X line's w
+    path = extracted_form(real_cdl(tmp_path, cell), tmp_path)
+    lines = [line.replace(" w=", ", w=") if line.startswith("X") else line for line in path.read_text().splitlines()]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(loops.LoopError) as error:
+        loops.read(path)
+    print(f"{path.name}: {error.value}")
+    assert lines[2].startswith("X0 ") and ", w=" in lines[2]
+    assert str(error.value) == (f"{path}:3: cannot read the commas in X0: ngspice refuses them between the "
+                                f"parameters of a subcircuit call")
 
 
 @pytest.mark.parametrize("cell, hand", [("jw_gasp64_e", HAND_COUNT), ("jw_gasp64_f", HAND_COUNT_F)])
@@ -418,6 +442,8 @@ def test_keeper_stack_with_one_long_device_is_a_keeper(case):
     ("comment_cuts_device.cdl", 4, "cannot read the device line 'MI1P pred_bar pred VDD VDD'"),
     ("comment_cuts_continuation.cdl", 4, "device MI1P has no w"),
     ("glued_dollar.cdl", 4, "cannot read the number '0.13u$tight'"),
+    ("empty_before_comma.cdl", 4, "cannot read 'w=' in device MI1P"),
+    ("comma_in_call.spice", 4, "cannot read the commas in X0: ngspice refuses them"),
 ])
 def test_unreadable_netlist_fails_naming_the_line(case, line, message):
     with pytest.raises(loops.LoopError) as error:
@@ -475,7 +501,7 @@ def test_command_fails_on_an_unreadable_netlist_and_a_missing_file(tmp_path):
 def test_command_passes_the_variants():
     run = command(*(CASES / f"{cell}_{variant}.cdl" for cell in STAGES for variant in VARIANTS))
     assert run.returncode == 0
-    assert run.stdout.splitlines()[-1] == "loops: cells checked 10, failures 0"
+    assert run.stdout.splitlines()[-1] == f"loops: cells checked {len(STAGES) * len(VARIANTS)}, failures 0"
 
 
 def test_command_passes_the_stages_with_resistance(tmp_path):

@@ -71,12 +71,28 @@ def continued(lines):
     return out
 
 
+def commas(lines):
+    """Every device line's parameters separated by commas, in each form that ngspice reads taken in turn."""
+    forms = ((", ", ""), (",", ""), (" ,", ""), (",, ", ","))
+    out, count = [], 0
+    for line in lines:
+        if line.startswith("M"):
+            words = line.split()
+            between, after = forms[count % len(forms)]
+            out.append(" ".join(words[:6]) + " " + between.join(words[6:]) + after)
+            count += 1
+        else:
+            out.append(line)
+    return out
+
+
 VARIANTS = {
     "upper_models": (upper_models, "with its model names in upper case"),
     "lower": (lower, "with every name and keyword in lower case"),
     "upper": (upper, "with every name and keyword in upper case"),
     "comments": (comments, "with an inline comment on every device line"),
     "continued": (continued, "with its device lines broken over + lines between comments"),
+    "commas": (commas, "with commas between its device parameters"),
 }
 
 
