@@ -254,6 +254,7 @@ def deck(ring, stop_ns=None, step_ps=STEP_PS):
             lines.append(_instance(f"j{i}{load}", "jw_inv_1", {"A": f"j{i}", "Y": f"j{i}{load}"}))
 
     stop = stop_ns or STOP_NS[ring]
+    wire = state_wire(ring, LAP_STAGE - 1)
     control = [".control",
                "set num_threads=1",
                f"tran 1p {stop}n 0 {step_ps}p",
@@ -264,11 +265,19 @@ def deck(ring, stop_ns=None, step_ps=STEP_PS):
                "let fo3_ps = fo3 * 1e12",
                "echo \"fo3_ps = $&fo3_ps\"",
                "",
-               "",
                "* pulses of the lap stage in the second half: a stall leaves none",
                *lap_reader(f"{ring}_fire{LAP_STAGE}", stop, latency),
                "",
-               "if laps > 1"]
+               "if laps > 1",
+               "* the lap stage's pred, 20 to 80%, in the second half: the stages' specify slew",
+               "let low = 0.2 * v(vdd)[0]",
+               "let high = 0.8 * v(vdd)[0]",
+               f"meas tran wire_rise trig v({wire}) val=$&low rise=1 td={stop / 2}n targ v({wire}) val=$&high rise=1 td={stop / 2}n",
+               f"meas tran wire_fall trig v({wire}) val=$&high fall=1 td={stop / 2}n targ v({wire}) val=$&low fall=1 td={stop / 2}n",
+               "let wire_rise_ps = wire_rise * 1e12",
+               "let wire_fall_ps = wire_fall * 1e12",
+               "echo \"wire_rise_ps = $&wire_rise_ps\"",
+               "echo \"wire_fall_ps = $&wire_fall_ps\""]
     printed = []
     for form, stage in sorted(named_stages(ring).items()):
         body, names = _stage_gates(ring, form, stage)
