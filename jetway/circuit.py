@@ -37,12 +37,12 @@ class Drive:
 @dataclasses.dataclass(frozen=True)
 class Stage:
     """What a GasP stage's Verilog model does to its state wires. Its drives are pull strength and
-    its keepers weak, so a source or a neighbour's drive wins. One gate's delay is the difference
-    of the arcs from slow and from fast to fire, two inputs one inverter apart."""
+    its keepers weak, so a source or a neighbour's drive wins. One gate's delay is the mean of the
+    rise and fall arcs from the input named by gate_input to fire, over the gates between them."""
     drives: tuple
     keeps: tuple       # (wire, level) held weakly while the wire is at that level
-    slow: str
-    fast: str
+    gate_input: str
+    gate_count: int
 
 
 @dataclasses.dataclass(frozen=True)
@@ -76,6 +76,10 @@ class Circuit:
         raise KeyError(f"{self.name} has no device {name}")
 
 
+# the define that takes a stage's arcs to fire from its specify block, with -gspecify or SDF
+SPECIFY_DEFINE = "JW_SPECIFY"
+
+
 def _um(v):
     return f"{r.snap(v):.3f}".rstrip("0").rstrip(".") + "u"
 
@@ -103,17 +107,33 @@ def _stage_model(c, delays):
     delays, and the keepers, with every delay from delays (see jetway/char/specify.py)."""
     (output, expression), = c.function.items()
     late = {name: f"{name}_late" for name in delays["inputs"]}
-    lines = [f"  wire {', '.join(late.values())}, go;"]
+
+    # the Liberty's arcs from the specify block or SDF, or else from the body
+    lines = [f"`ifdef {SPECIFY_DEFINE}",
+             f"  assign {output} = {expression};",
+             "`else",
+             f"  wire {', '.join(late.values())}, go;"]
     lines += [f"  assign {_delay(delays['inputs'][name])} {late[name]} = {name};" for name in late]
     lines.append("  assign go = " + re.sub(r"[A-Za-z_][A-Za-z0-9_]*", lambda m: late.get(m.group(0), m.group(0)),
                                           expression) + ";")
-    lines.append(f"  assign {_delay(delays['output'])} {output} = go;")
+    lines += [f"  assign {_delay(delays['output'])} {output} = go;", "`endif"]
+
+    # a fire's drive lets go just after its wire reaches the level, once the neighbour's keeper
+    # holds it: path delays may lengthen the pulse into the neighbour's next drive
     for drive in c.stage.drives:
         name = f"{drive.wire}_by_{drive.enable}"
         strength = "highz0, pull1" if drive.level else "pull0, highz1"
         lines += [f"  wire {name};",
-                  f"  assign {_delay(delays['drives'][drive])} {name} = {drive.enable};",
-                  f"  bufif1 ({strength}) ({drive.wire}, 1'b{drive.level}, {name});"]
+                  f"  assign {_delay(delays['drives'][drive])} {name} = {drive.enable};"]
+        if drive.enable != "fire":
+            lines.append(f"  bufif1 ({strength}) ({drive.wire}, 1'b{drive.level}, {name});")
+            continue
+        reached, done = f"{drive.wire}_at_{drive.level}", f"{name}_done"
+        lines += [f"  wire {reached};",
+                  f"  assign #{delays['release']:.3f} {reached} = {drive.wire} === 1'b{drive.level};",
+                  f"  reg {done} = 1'b0;",
+                  f"  always @({name}, {reached}) {done} = {name} && ({done} || {reached});",
+                  f"  bufif1 ({strength}) ({drive.wire}, 1'b{drive.level}, {name} && !{done});"]
     for wire, level in c.stage.keeps:
         strength = "highz0, weak1" if level else "weak0, highz1"
         lines += [f"  wire keep_{wire} = {wire} === 1'b{level};",

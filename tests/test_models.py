@@ -8,7 +8,7 @@ import subprocess
 import pytest
 
 from demo import rings
-from jetway import build, kitlib
+from jetway import build, circuit, kitlib
 from jetway.char import specify
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -19,9 +19,9 @@ LAPS = 6
 STALL_NS = 200
 
 
-def bench(ring):
+def bench(ring, laps=LAPS):
     """A testbench of one ring of jw_demo from its own description: master clear for 5 ns, then
-    LAPS laps; it prints each fire's rise with the state wires, and each fire's fall with its
+    laps laps; it prints each fire's rise with the state wires, and each fire's fall with its
     latch's D and Q."""
     parts = rings.ring_instances(ring)
     nets = sorted({net for _, _, pins in parts for net in pins.values()} - {"mc_buffered"})
@@ -41,7 +41,7 @@ def bench(ring):
         lines += [f"  always @(posedge {fire}) begin",
                   f'    $display("rise %t {i} {wires}", $realtime, {wire_names});',
                   "    fired = fired + 1;",
-                  f"    if (fired == {LAPS * rings.STAGES}) #2 $finish;",
+                  f"    if (fired == {laps * rings.STAGES}) #2 $finish;",
                   "  end",
                   f"  always @(negedge {fire}) #0.01 "
                   f'$display("fall %t {i} %b %b", $realtime, {latch}.D, {latch}.Q);']
@@ -59,10 +59,10 @@ def bench(ring):
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, ring, models=MODELS, flags=()):
+def simulate(folder, ring, models=MODELS, flags=(), text=None):
     """Compile and run a ring's bench on the models; return the printed lines."""
     assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is not on PATH"
-    (folder / "bench.v").write_text(bench(ring))
+    (folder / "bench.v").write_text(text or bench(ring))
     compiled = subprocess.run(["iverilog", "-g2012", *flags, "-o", str(folder / "bench.vvp"), str(folder / "bench.v")]
                               + [str(model) for model in models], capture_output=True, text=True)
     assert compiled.returncode == 0, compiled.stdout + compiled.stderr
@@ -136,7 +136,8 @@ def check_ring(lines, odd_stage, step):
 
 
 # the models' own delays, and the specify paths with the timing checks
-@pytest.mark.parametrize("flags", [(), ("-gspecify",)], ids=["delays", "specify"])
+@pytest.mark.parametrize("flags", [(), ("-gspecify",), ("-gspecify", f"-D{circuit.SPECIFY_DEFINE}")],
+                         ids=["delays", "specify", "specify-define"])
 @pytest.mark.parametrize("ring,odd_stage,step", [("full1", 0, 1), ("empty1", 0, -1)])
 def test_ring_of_models_passes_one_token_or_bubble(tmp_path, ring, odd_stage, step, flags):
     """full1 holds one token, which moves forward stage by stage; empty1 holds one bubble, which moves
@@ -215,12 +216,13 @@ def test_model_delays_give_each_liberty_arc():
         assert total == pytest.approx((rise, fall), abs=1e-12)
 
 
-def test_model_gate_is_the_inverter_between_pred_and_succ(monkeypatch):
+def test_model_gate_is_the_mean_gate_from_succ_to_fire(monkeypatch):
+    # succ reaches fire through N, I2 and I3: (0.20 + 0.25) / 2 / 3 = 0.075 ns a gate
     delays = fake_arcs(monkeypatch, {"pred": (0.30, 0.40), "succ": (0.20, 0.25), "mc": (0.22, 0.27)})
     drives = {(drive.wire, drive.enable): value for drive, value in delays["drives"].items()}
-    assert drives[("pred", "fire")] == pytest.approx((0.10, 0.0))
-    assert drives[("succ", "fire")] == pytest.approx((0.25, 0.0))
-    assert drives[("pred", "mc")] == pytest.approx((0.10, 0.0))
+    assert drives[("pred", "fire")] == pytest.approx((0.075, 0.0))
+    assert drives[("succ", "fire")] == pytest.approx((0.150, 0.0))
+    assert drives[("pred", "mc")] == pytest.approx((0.075, 0.0))
     assert delays["output"] == pytest.approx((0.20, 0.25))
     assert delays["inputs"]["mc"] == pytest.approx((0.02, 0.02))
 
@@ -235,10 +237,10 @@ def test_model_output_takes_the_fastest_arc_of_each_edge(monkeypatch, arcs, outp
     assert min(min(pair) for pair in delays["inputs"].values()) == pytest.approx(0.0)
 
 
-@pytest.mark.parametrize("pred", [(0.20, 0.40), (0.30, 0.25)], ids=["rise", "fall"])
-def test_model_refuses_a_slow_input_that_is_no_slower(monkeypatch, pred):
-    with pytest.raises(ValueError, match="gate delay"):
-        fake_arcs(monkeypatch, {"pred": pred, "succ": (0.20, 0.25), "mc": (0.22, 0.27)})
+@pytest.mark.parametrize("succ", [(0.0, 0.25), (0.20, -0.01)], ids=["rise", "fall"])
+def test_model_refuses_a_gate_input_without_delay(monkeypatch, succ):
+    with pytest.raises(ValueError, match="no gate delay"):
+        fake_arcs(monkeypatch, {"pred": (0.30, 0.40), "succ": succ, "mc": (0.22, 0.27)})
 
 
 def test_model_refuses_a_liberty_without_the_stage(tmp_path):
@@ -248,3 +250,234 @@ def test_model_refuses_a_liberty_without_the_stage(tmp_path):
         specify.stage_delays(garbled, STAGE)
     with pytest.raises((FileNotFoundError, kitlib.LibertyError)):
         specify.stage_delays(tmp_path / "missing.lib", STAGE)
+
+
+# Timing beside the ring benches ------------------------------------------------------------------
+BENCH_FIGURES = ROOT / "tests" / "fixtures" / "ring_benches_tt.csv"
+LATENCY = {"full1": "fwd_fo3", "empty1": "rev_fo3"}
+TOLERANCE = 0.10
+TIMED_LAPS = 12
+SPECIFY = ("-gspecify", f"-D{circuit.SPECIFY_DEFINE}")
+
+
+def bench_latency(ring, path=BENCH_FIGURES):
+    """A stage's latency in ps from the ring bench's committed figures: forward in full1, reverse in empty1."""
+    figures = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#") or line == "bench,figure,value":
+            continue
+        words = line.split(",")
+        assert len(words) == 3, f"{path}:{number}: cannot read {line!r}"
+        figures[(words[0], words[1])] = float(words[2])
+    bench_name = f"ring_{ring}"
+    return figures[(bench_name, LATENCY[ring])] * figures[(bench_name, "fo3_ps")]
+
+
+def lap_latency(lines):
+    """A stage's latency in ps from a run: the lap stage's rises in the second half, their span
+    over their count less one, shared by the ring's stages."""
+    found = events(lines)
+    assert not [kind for kind, *_ in found if kind in ("stalled", "unknown")], "the ring stalled or went unknown"
+    rises = [time for kind, time, stage, _ in found if kind == "rise" and stage == rings.LAP_STAGE]
+    later = rises[len(rises) // 2:]
+    assert len(later) >= 3, f"{len(rises)} rises of stage {rings.LAP_STAGE}"
+    return (later[-1] - later[0]) / (len(later) - 1) / rings.STAGES
+
+
+def show_latency(ring, mode, found):
+    expected = bench_latency(ring)
+    print(f"models: {ring} {mode}: {found:.1f} ps a stage, the bench {expected:.1f} ps, "
+          f"{100 * (found - expected) / expected:+.1f}%")
+    return expected
+
+
+def rise_lines(stage_period):
+    """Printed rises of every stage of a ring, one lap each stage_period * STAGES ps."""
+    return [f"rise {stage_period * k} {k % rings.STAGES} " + " ".join("0" * rings.STAGES)
+            for k in range(1, 8 * rings.STAGES)]
+
+
+@pytest.mark.parametrize("period", [300, 237])
+def test_lap_latency_is_the_stage_period(period):
+    assert lap_latency(rise_lines(period)) == pytest.approx(period)
+
+
+def test_lap_latency_refuses_a_short_run():
+    with pytest.raises(AssertionError, match="rises of stage"):
+        lap_latency(rise_lines(300)[:3 * rings.STAGES])
+
+
+def test_bench_figures_refuse_a_garbled_or_missing_line(tmp_path):
+    garbled = tmp_path / "garbled.csv"
+    garbled.write_text("bench,figure,value\nring_full1,fo3_ps 51.5\n")
+    with pytest.raises(AssertionError, match="cannot read"):
+        bench_latency("full1", garbled)
+    missing = tmp_path / "missing.csv"
+    missing.write_text("bench,figure,value\nring_full1,fo3_ps,51.5\n")
+    with pytest.raises(KeyError):
+        bench_latency("full1", missing)
+
+
+@pytest.mark.parametrize("flags", [(), SPECIFY], ids=["delays", "specify"])
+@pytest.mark.parametrize("ring", ["full1", "empty1"])
+def test_stage_latency_lies_near_the_ring_bench(tmp_path, ring, flags):
+    found = lap_latency(simulate(tmp_path, ring, flags=flags, text=bench(ring, TIMED_LAPS)))
+    expected = show_latency(ring, "specify" if flags else "delays", found)
+    assert found == pytest.approx(expected, rel=TOLERANCE)
+
+
+# a stage alone, its predecessor a fill at pull strength that lets go of pred 100 ps after pred
+# rose and a keeper of pred LO
+PULSE_BENCH = """`timescale 1ns/1ps
+module pulse_bench;
+  reg mc, fill;
+  wire pred, succ, fire;
+  bufif1 (highz0, pull1) (pred, 1'b1, fill);
+  bufif1 (weak0, highz1) (pred, 1'b0, pred === 1'b0);
+  assign (weak0, weak1) succ = 1'b0;
+  jw_gasp64_e stage (.fire(fire), .mc(mc), .pred(pred), .succ(succ));
+  initial begin
+    $timeformat(-12, 0, "", 0);
+    mc = 1'b1; fill = 1'b0;
+    #5 mc = 1'b0;
+    #5 fill = 1'b1;
+    #0.1 fill = 1'b0;
+    #2 $finish;
+  end
+  always @(posedge pred) $display("pred %t", $realtime);
+  always @(posedge fire) $display("fire %t", $realtime);
+endmodule
+"""
+
+
+@pytest.mark.parametrize("flags", [(), SPECIFY], ids=["delays", "specify"])
+def test_strength_alone_does_not_restart_the_path_to_fire(tmp_path, flags):
+    lines = simulate(tmp_path, None, flags=flags, text=PULSE_BENCH)
+    times = {line.split()[0]: int(line.split()[1]) for line in lines if line.startswith(("pred ", "fire "))}
+    arc = specify._arcs(ROOT / "lib" / "jw_stage_tt.lib", STAGE)["pred"][0]
+    print(f"models: pred rises at {times['pred']} ps, fire at {times['fire']} ps; the arc is {1000 * arc:.0f} ps")
+    assert times["fire"] - times["pred"] == pytest.approx(1000 * arc, abs=1.5)
+
+
+# SDF from OpenSTA ---------------------------------------------------------------------------------
+SDF_TOP = "ring_bench"
+
+# Icarus annotates no timing check, and reads no typical value in OpenSTA's header
+SDF_NOTES = (r"SDF WARNING: .*: TIMINGCHECK not supported\.", r"SDF ERROR: .*:(\d+): Chosen value not defined\.")
+
+
+def netlist(ring):
+    """The ring as a netlist for OpenSTA, by the names of the bench."""
+    parts = rings.ring_instances(ring)
+    nets = sorted({net for _, _, pins in parts for net in pins.values()} - {"mc_buffered"})
+    lines = [f"module {SDF_TOP} (mc_buffered);", "  input mc_buffered;"]
+    lines += [f"  wire {net};" for net in nets]
+    lines += [f"  {cell} {name} ({', '.join(f'.{pin}({net})' for pin, net in pins.items())});"
+              for name, cell, pins in parts]
+    return "\n".join(lines + ["endmodule"]) + "\n"
+
+
+def write_sdf(folder, ring):
+    assert shutil.which("sta"), "OpenSTA is not on PATH"
+    (folder / "ring.v").write_text(netlist(ring))
+    script = folder / "sdf.tcl"
+    script.write_text(f"read_liberty {ROOT / 'lib' / 'jw_stage_tt.lib'}\n"
+                      f"read_verilog {folder / 'ring.v'}\n"
+                      f"link_design {SDF_TOP}\n"
+                      f"write_sdf -include_typ -no_timestamp -no_version {folder / 'ring.sdf'}\n")
+    run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
+    assert run.returncode == 0 and (folder / "ring.sdf").exists(), run.stdout + run.stderr
+    return (folder / "ring.sdf").read_text()
+
+
+def sdf_cells(text):
+    """(start, end, CELLTYPE) of each CELL group of an SDF text."""
+    found, depth, start = [], 0, None
+    for index, character in enumerate(text):
+        if character == "(":
+            depth += 1
+            if depth == 2 and text.startswith("(CELL", index) and not text.startswith("(CELLTYPE", index):
+                start = index
+        elif character == ")":
+            depth -= 1
+            if depth == 1 and start is not None:
+                found.append((start, index + 1, re.search(r'\(CELLTYPE "([^"]+)"\)', text[start:index]).group(1)))
+                start = None
+    assert depth == 0, "unbalanced SDF"
+    return found
+
+
+def without_interconnect(text):
+    """The SDF without the top cell, which holds only the nets' INTERCONNECT lines. Icarus finds no
+    modpath for an INTERCONNECT onto an inout state wire and prints an error for each, and without
+    parasitics every one of them is zero, so the test drops them after checking that."""
+    kept, end = [], 0
+    for start, stop, cell in sdf_cells(text):
+        if cell != SDF_TOP:
+            continue
+        body = text[start:stop]
+        lines = [line.strip() for line in body.splitlines() if "INTERCONNECT" in line]
+        assert lines and all(line.endswith("(0.000:0.000:0.000))") for line in lines), lines[:3]
+        assert "IOPATH" not in body
+        print(f"models: dropped {len(lines)} INTERCONNECT lines, all zero")
+        kept.append(text[end:start])
+        end = stop
+    assert kept, f"no CELL {SDF_TOP} in the SDF"
+    return "".join(kept) + text[end:]
+
+
+def scaled(text, factor):
+    """The SDF with every IOPATH delay multiplied by factor."""
+    def scale(match):
+        return "(" + ":".join(f"{factor * float(value):.3f}" for value in match.group(1).split(":")) + ")"
+    lines = [re.sub(r"\(([-\d.]+:[-\d.]+:[-\d.]+)\)", scale, line) if "IOPATH" in line else line
+             for line in text.splitlines()]
+    return "\n".join(lines) + "\n"
+
+
+def annotated(folder, ring, sdf_text, name):
+    """A ring run with the SDF annotated: its printed lines without the annotator's notes, checked
+    against the notes that SDF_NOTES allows."""
+    path = folder / f"{name}.sdf"
+    path.write_text(sdf_text)
+    text = bench(ring, TIMED_LAPS).replace("  initial begin\n", f'  initial $sdf_annotate("{path}", {SDF_TOP});\n'
+                                                               "  initial begin\n", 1)
+    assert "$sdf_annotate" in text
+    lines, notes = [], []
+    for line in simulate(folder, ring, flags=SPECIFY, text=text):
+        (notes if line.startswith("SDF ") else lines).append(line)
+    header = sdf_text.splitlines()
+    for note in notes:
+        match = next((re.fullmatch(pattern, note) for pattern in SDF_NOTES if re.fullmatch(pattern, note)), None)
+        assert match, f"unexpected note from the SDF annotator: {note}"
+        if match.groups():
+            assert re.match(r"\s*\((VOLTAGE|PROCESS|TEMPERATURE) ", header[int(match.group(1)) - 1]), note
+    print(f"models: {name}: {len(notes)} notes from the annotator, each one of {len(SDF_NOTES)} kinds")
+    return lap_latency(lines)
+
+
+@pytest.mark.parametrize("ring", ["full1", "empty1"])
+def test_sdf_from_opensta_gives_the_ring_bench_latency(tmp_path, ring):
+    text = without_interconnect(write_sdf(tmp_path, ring))
+    assert "IOPATH pred fire" in text and "IOPATH succ fire" in text
+
+    # doubled arcs show that the SDF took
+    found = annotated(tmp_path, ring, text, "ring")
+    doubled = annotated(tmp_path, ring, scaled(text, 2), "doubled")
+    print(f"models: {ring} with SDF: {found:.1f} ps a stage, with doubled arcs {doubled:.1f} ps")
+    assert doubled > 1.4 * found
+    expected = show_latency(ring, "SDF", found)
+    assert found == pytest.approx(expected, rel=TOLERANCE)
+
+
+def test_sdf_without_its_top_cell_fails():
+    text = '(DELAYFILE\n (CELL\n  (CELLTYPE "jw_inv_1")\n  (INSTANCE a)\n )\n)\n'
+    with pytest.raises(AssertionError, match="no CELL"):
+        without_interconnect(text)
+
+
+def test_sdf_with_a_nonzero_interconnect_fails():
+    text = ('(DELAYFILE\n (CELL\n  (CELLTYPE "ring_bench")\n  (INSTANCE)\n  (DELAY\n   (ABSOLUTE\n'
+            '    (INTERCONNECT a/Y b/A (0.000:0.001:0.001))\n   )\n  )\n )\n)\n')
+    with pytest.raises(AssertionError):
+        without_interconnect(text)

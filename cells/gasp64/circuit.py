@@ -48,10 +48,11 @@ def stage(form):
 
 def model(form):
     """The Verilog model's view of a stage: D drains pred one gate after fire, I4 and P fill succ two
-    gates after it, and master clear drives pred through MMC, or MCI and MCP."""
+    gates after it, and master clear drives pred through MMC, or MCI and MCP. succ reaches fire
+    through N, I2 and I3."""
     clear = Drive("pred", 0, "mc", 1) if form == "e" else Drive("pred", 1, "mc", 2)
     return Stage(drives=(Drive("pred", 0, "fire", 1), Drive("succ", 1, "fire", 2), clear),
-                 keeps=(("pred", 1), ("succ", 0)), slow="pred", fast="succ")
+                 keeps=(("pred", 1), ("succ", 0)), gate_input="succ", gate_count=3)
 
 
 # drawn widths in sites; the layout refuses to build when it draws another

@@ -7,29 +7,43 @@ module jw_gasp64_e (fire, mc, pred, succ);
   input mc;
   inout pred;
   inout succ;
+`ifdef JW_SPECIFY
+  assign fire = pred & ~succ & ~mc;
+`else
   wire pred_late, succ_late, mc_late, go;
-  assign #(0.050, 0.084) pred_late = pred;
+  assign #(0.061, 0.075) pred_late = pred;
   assign #(0.000, 0.000) succ_late = succ;
-  assign #(0.024, 0.016) mc_late = mc;
+  assign #(0.025, 0.016) mc_late = mc;
   assign go = pred_late & ~succ_late & ~mc_late;
-  assign #(0.170, 0.185) fire = go;
+  assign #(0.165, 0.189) fire = go;
+`endif
   wire pred_by_fire;
-  assign #(0.050, 0.000) pred_by_fire = fire;
-  bufif1 (pull0, highz1) (pred, 1'b0, pred_by_fire);
+  assign #(0.059, 0.000) pred_by_fire = fire;
+  wire pred_at_0;
+  assign #0.001 pred_at_0 = pred === 1'b0;
+  reg pred_by_fire_done = 1'b0;
+  always @(pred_by_fire, pred_at_0) pred_by_fire_done = pred_by_fire && (pred_by_fire_done || pred_at_0);
+  bufif1 (pull0, highz1) (pred, 1'b0, pred_by_fire && !pred_by_fire_done);
   wire succ_by_fire;
-  assign #(0.134, 0.000) succ_by_fire = fire;
-  bufif1 (highz0, pull1) (succ, 1'b1, succ_by_fire);
+  assign #(0.118, 0.000) succ_by_fire = fire;
+  wire succ_at_1;
+  assign #0.001 succ_at_1 = succ === 1'b1;
+  reg succ_by_fire_done = 1'b0;
+  always @(succ_by_fire, succ_at_1) succ_by_fire_done = succ_by_fire && (succ_by_fire_done || succ_at_1);
+  bufif1 (highz0, pull1) (succ, 1'b1, succ_by_fire && !succ_by_fire_done);
   wire pred_by_mc;
-  assign #(0.050, 0.000) pred_by_mc = mc;
+  assign #(0.059, 0.000) pred_by_mc = mc;
   bufif1 (pull0, highz1) (pred, 1'b0, pred_by_mc);
   wire keep_pred = pred === 1'b1;
   bufif1 (highz0, weak1) (pred, 1'b1, keep_pred);
   wire keep_succ = succ === 1'b0;
   bufif1 (weak0, highz1) (succ, 1'b0, keep_succ);
   specify
-    (pred => fire) = (0.220, 0.269);
-    (succ => fire) = (0.170, 0.185);
-    (mc => fire) = (0.186, 0.210);
+    (posedge pred => (fire +: pred)) = (0.226, 0.264);
+    (negedge pred => (fire +: pred)) = (0.226, 0.264);
+    (posedge succ => (fire -: succ)) = (0.165, 0.189);
+    (negedge succ => (fire -: succ)) = (0.165, 0.189);
+    (mc => fire) = (0.181, 0.214);
   endspecify
 endmodule
 `endcelldefine

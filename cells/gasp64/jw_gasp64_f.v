@@ -7,29 +7,43 @@ module jw_gasp64_f (fire, mc, pred, succ);
   input mc;
   inout pred;
   inout succ;
+`ifdef JW_SPECIFY
+  assign fire = pred & ~succ & ~mc;
+`else
   wire pred_late, succ_late, mc_late, go;
-  assign #(0.058, 0.097) pred_late = pred;
+  assign #(0.069, 0.088) pred_late = pred;
   assign #(0.000, 0.000) succ_late = succ;
   assign #(0.021, 0.012) mc_late = mc;
   assign go = pred_late & ~succ_late & ~mc_late;
-  assign #(0.179, 0.195) fire = go;
+  assign #(0.175, 0.199) fire = go;
+`endif
   wire pred_by_fire;
-  assign #(0.058, 0.000) pred_by_fire = fire;
-  bufif1 (pull0, highz1) (pred, 1'b0, pred_by_fire);
+  assign #(0.062, 0.000) pred_by_fire = fire;
+  wire pred_at_0;
+  assign #0.001 pred_at_0 = pred === 1'b0;
+  reg pred_by_fire_done = 1'b0;
+  always @(pred_by_fire, pred_at_0) pred_by_fire_done = pred_by_fire && (pred_by_fire_done || pred_at_0);
+  bufif1 (pull0, highz1) (pred, 1'b0, pred_by_fire && !pred_by_fire_done);
   wire succ_by_fire;
-  assign #(0.155, 0.000) succ_by_fire = fire;
-  bufif1 (highz0, pull1) (succ, 1'b1, succ_by_fire);
+  assign #(0.124, 0.000) succ_by_fire = fire;
+  wire succ_at_1;
+  assign #0.001 succ_at_1 = succ === 1'b1;
+  reg succ_by_fire_done = 1'b0;
+  always @(succ_by_fire, succ_at_1) succ_by_fire_done = succ_by_fire && (succ_by_fire_done || succ_at_1);
+  bufif1 (highz0, pull1) (succ, 1'b1, succ_by_fire && !succ_by_fire_done);
   wire pred_by_mc;
-  assign #(0.155, 0.000) pred_by_mc = mc;
+  assign #(0.124, 0.000) pred_by_mc = mc;
   bufif1 (highz0, pull1) (pred, 1'b1, pred_by_mc);
   wire keep_pred = pred === 1'b1;
   bufif1 (highz0, weak1) (pred, 1'b1, keep_pred);
   wire keep_succ = succ === 1'b0;
   bufif1 (weak0, highz1) (succ, 1'b0, keep_succ);
   specify
-    (pred => fire) = (0.238, 0.292);
-    (succ => fire) = (0.179, 0.195);
-    (mc => fire) = (0.192, 0.216);
+    (posedge pred => (fire +: pred)) = (0.244, 0.286);
+    (negedge pred => (fire +: pred)) = (0.244, 0.286);
+    (posedge succ => (fire -: succ)) = (0.175, 0.199);
+    (negedge succ => (fire -: succ)) = (0.175, 0.199);
+    (mc => fire) = (0.187, 0.220);
   endspecify
 endmodule
 `endcelldefine

@@ -58,6 +58,15 @@ SPECIFY_CORNER = "tt"
 SPECIFY_SLEW_NS = 0.03
 SPECIFY_LOAD_PF = {"drive1": 0.012, "fire": FIRE_MAX_FF / 1000}
 
+# a GasP stage's specify delays at the point a ring stage sees: each input edge at the slew of a
+# state wire with its two stages' pins, 20 to 80 percent, as ring_full1 prints it at tt
+# (tests/fixtures/ring_benches_tt.csv), and fire on the pin of one latch
+RING_SLEW_NS = {"rise": 0.058, "fall": 0.034}
+RING_LOAD_PIN = ("jw_latch_1", "fire")
+
+# a stage model's fire drive lets go this long after its wire reaches the level
+MODEL_RELEASE_NS = 0.001
+
 # bisection of setup, hold and pulse width, each from its bracket in ns
 BISECTION_STEPS = 8
 BRACKETS_NS = {"setup": (-0.1, 0.4), "hold": (-0.4, 0.1), "pulse": (0.06, 0.56)}

@@ -28,6 +28,8 @@ def paths(liberty, circuit):
     file at the stated slew and its output class's load."""
     if circuit.latch:
         return latch_paths(liberty, circuit)
+    if circuit.stage:
+        return stage_paths(liberty, circuit)
     if not circuit.function:
         return []
     cell = kitlib.read(liberty, circuit.name)
@@ -43,14 +45,34 @@ def paths(liberty, circuit):
 
 
 def _arcs(liberty, circuit):
-    """{input: (rise, fall)} of the arcs to a cell's one output, in ns at the stated slew and load."""
+    """{input: (rise, fall)} of the arcs to a stage's one output, in ns at the ring point: the input
+    edge that moves fire at its state-wire slew, and fire on one latch's pin."""
     (output, expression), = circuit.function.items()
     cell = kitlib.read(liberty, circuit.name)
-    load = grids.SPECIFY_LOAD_PF[grids.PIN_CLASS[(circuit.name, output)]] * grids.PF
-    slew = grids.SPECIFY_SLEW_NS * grids.NS
-    return {related: tuple(cell.table(related, output, f"cell_{edge}")(slew, load) / grids.NS
-                           for edge in ("rise", "fall"))
-            for related in logic.variables(expression)}
+    load_cell, load_pin = grids.RING_LOAD_PIN
+    load = kitlib.read(liberty, load_cell).capacitance(load_pin)
+    found = {}
+    for related in logic.variables(expression):
+        found[related] = tuple(
+            cell.table(related, output, f"cell_{edge}")(
+                grids.RING_SLEW_NS[cell.input_edge(related, output, edge)] * grids.NS, load) / grids.NS
+            for edge in ("rise", "fall"))
+    return found
+
+
+def stage_paths(liberty, circuit):
+    """specify lines of a stage at the ring point. A state wire's paths are edge-sensitive, so a
+    neighbour that lets go of the wire, a change of strength alone, does not start a path again."""
+    (output, _), = circuit.function.items()
+    found = []
+    for related, (rise, fall) in _arcs(liberty, circuit).items():
+        sense = "+" if _positive(circuit.function[output], related) else "-"
+        if related in circuit.inouts:
+            found += [f"({edge} {related} => ({output} {sense}: {related})) = ({rise:.3f}, {fall:.3f});"
+                      for edge in ("posedge", "negedge")]
+        else:
+            found.append(f"({related} => {output}) = ({rise:.3f}, {fall:.3f});")
+    return found
 
 
 def _positive(expression, name):
@@ -66,7 +88,7 @@ def stage_delays(liberty, circuit):
     """Delays of a stage's Verilog model, in ns, all from the Liberty arcs to fire. fire follows
     its inputs after the fastest arc; each input is held back by its arc's excess over the fastest,
     so that each arc is the Liberty's. A state-wire drive follows its enable through its chain of
-    gates, each taking the delay of the inverter between the stage's slow and fast inputs."""
+    gates, each taking the mean gate delay of the path from the stage's gate_input to fire."""
     arcs = _arcs(liberty, circuit)
     (_, expression), = circuit.function.items()
     base = tuple(min(arc[edge] for arc in arcs.values()) for edge in (0, 1))
@@ -75,16 +97,14 @@ def stage_delays(liberty, circuit):
         excess = (rise - base[0], fall - base[1])
         inputs[name] = excess if _positive(expression, name) else excess[::-1]
 
-    # one inverter: the slow input's arc less the fast one's, by the edge the inverter makes
-    slow, fast = arcs[circuit.stage.slow], arcs[circuit.stage.fast]
-    gate = {0: slow[0] - fast[0], 1: slow[1] - fast[1]}
-    if min(gate.values()) <= 0:
-        raise ValueError(f"{circuit.name}: the arcs from {circuit.stage.slow} and {circuit.stage.fast} "
-                         f"give a gate delay of {gate[0]:.4f} ns falling and {gate[1]:.4f} ns rising")
-    # a drive stops as its enable falls, a gate early for P: with the Liberty's unequal gate delays
-    # a later stop can overlap the neighbour's opposite drive, and a fight leaves the wire x
-    drives = {}
-    for drive in circuit.stage.drives:
-        edges = [(drive.level + k) % 2 for k in range(drive.gates)]
-        drives[drive] = (sum(gate[edge] for edge in edges), 0.0)
-    return {"inputs": inputs, "output": base, "drives": drives}
+    # one gate: the mean of both edges of the gate input's path, over its gates
+    rise, fall = arcs[circuit.stage.gate_input]
+    if circuit.stage.gate_count < 1 or min(rise, fall) <= 0:
+        raise ValueError(f"{circuit.name}: the arcs from {circuit.stage.gate_input}, {rise:.4f} ns rising and "
+                         f"{fall:.4f} ns falling, over {circuit.stage.gate_count} gates give no gate delay")
+    gate = (rise + fall) / 2 / circuit.stage.gate_count
+
+    # a drive stops as its enable falls: a later stop can overlap the neighbour's opposite drive,
+    # and a fight leaves the wire x
+    drives = {drive: (drive.gates * gate, 0.0) for drive in circuit.stage.drives}
+    return {"inputs": inputs, "output": base, "drives": drives, "release": grids.MODEL_RELEASE_NS}
