@@ -79,7 +79,9 @@ A synthesis flow reads the Liberty for synthesis, which leaves out the stage cel
 places a stage, and `abc` stops on the stages' inout pins. doc/characterisation.md says more.
 
 The stages' Verilog models drive and keep their state wires, so a FIFO of them runs in a Verilog
-simulator from master clear on. doc/gasp64.md says how.
+simulator from master clear on. By default the models' own delays give the timing. To take it from
+the `specify` blocks or from SDF, compile with `iverilog -gspecify -DJW_SPECIFY`. doc/gasp64.md says
+how, and how to write SDF with OpenSTA that Icarus Verilog reads.
 
 ## Layout of the repository
 

@@ -69,8 +69,8 @@ stage does to its state wires.
 
 | part of the stage | what the model does | strength |
 |---|---|---|
-| D | drives pred LO while fire is HI | pull |
-| I4 and P | drive succ HI while fire is HI | pull |
+| D | drives pred LO from one gate after fire rises until pred is LO | pull |
+| I4 and P | drive succ HI from two gates after fire rises until succ is HI | pull |
 | MMC (jw_gasp64_e) | drives pred LO while mc is HI | pull |
 | MCI and MCP (jw_gasp64_f) | drive pred HI while mc is HI | pull |
 | pred keeper | holds pred HI while pred is HI | weak |
@@ -80,29 +80,76 @@ A source that holds a state wire drives it at strong strength and wins over the 
 neighbour's drive wins over the stage's keeper. So the sign-off's logic check, whose sources hold
 pred and succ, sees fire = pred & !succ & !mc.
 
-The model's delays all come from the typical Liberty, at the slew and load of the `specify` block.
-fire follows each input after that input's arc. A drive starts one gate delay after fire rises for D
-and MMC, and two for P and the full form's clear. One gate delay is the difference between the
-pred and succ arcs, which differ by the inverter I1. Each drive stops as soon as fire or mc falls.
-The stage lets go a gate earlier than the silicon does, because with the Liberty's unequal gate
-delays a later stop can overlap the neighbour's opposite drive and leave the wire unknown. The same
-arcs stand in the `specify` block, so `iverilog -gspecify` gives the same timing. The model is
-wrapped in `celldefine`.
+D and P let go 1 ps after their wire reaches its level, while fire may still be HI. The
+neighbour's keeper then holds the wire. The silicon drives until fire falls. The model lets go
+early because path delays can lengthen the pulse into the neighbour's next drive, and that fight
+would leave the wire unknown.
 
 Start every FIFO with mc HI. Master clear then sets every wire that is some stage's pred. A wire
 that no stage clears, such as the wire after a FIFO's last stage, is z until your sink drives it.
 
-tests/test_models.py builds both rings of jw_demo from the Verilog in Icarus Verilog. It runs each
-ring for six laps after master clear, with the models' own delays and with `-gspecify`.
+### Timing
 
-| ring | after master clear | order of firing | firings in six laps | state wires unknown |
-|---|---|---|---|---|
-| one full stage | one FULL wire, the odd stage's pred | stage 0, 1, 2 and on: the token moves forward | 6 a stage | none |
-| one empty stage | one EMPTY wire, the odd stage's pred | stage 9, 8, 7 and on: the bubble moves backward | 6 a stage | none |
+Choose the mode when you compile.
+
+| compile | fire's delays come from |
+|---|---|
+| `iverilog` | the model's body |
+| `iverilog -gspecify -DJW_SPECIFY` | the `specify` block, or your SDF through `$sdf_annotate` |
+
+With `JW_SPECIFY` defined, the body computes fire without delay, and the `specify` block or the
+SDF gives the arcs from pred, succ and mc to fire. The drives keep their delays in the body, because
+no Liberty arc carries them. Define `JW_SPECIFY` whenever you annotate SDF. Without it the body's
+delays still hold, and an SDF cannot make fire faster than they do.
+
+The paths from pred and succ are edge-sensitive. A neighbour that lets go of a wire changes only
+its strength, and that must not start the path to fire again. Icarus Verilog restarts a plain path
+on such an event.
+
+Every delay comes from the typical Liberty at the point a ring stage sees. Each input edge has the
+slew of a state wire, 58 ps rising and 34 ps falling from 20% to 80%, as ring_full1 printed it at
+tt. fire drives the pin of one jw_latch_1. A drive starts one gate after fire rises for D and MMC,
+and two for P and the full form's clear. One gate is the mean of the rise and fall arcs from succ to
+fire, divided by its three gates N, I2 and I3.
+
+### SDF
+
+OpenSTA writes SDF that Icarus Verilog reads with `write_sdf -include_typ`. Its default SDF has
+minimum and maximum values only. Icarus reads the typical value, so it then annotates nothing and
+exits without error.
+
+OpenSTA's SDF gives each net INTERCONNECT lines. Icarus Verilog cannot annotate an INTERCONNECT
+onto an inout state wire and prints an error for each one. Without parasitics every one is zero, so
+you can drop the top cell's INTERCONNECT lines. Icarus also prints an error for the header's
+VOLTAGE and TEMPERATURE, which have no typical value, and a warning for each latch's TIMINGCHECK,
+which it does not annotate.
+
+### Results
+
+tests/test_models.py builds both rings of jw_demo from the Verilog in Icarus Verilog. It runs each
+ring after master clear in every mode.
+
+| ring | after master clear | order of firing | state wires unknown |
+|---|---|---|---|
+| one full stage | one FULL wire, the odd stage's pred | stage 0, 1, 2 and on: the token moves forward | none |
+| one empty stage | one EMPTY wire, the odd stage's pred | stage 9, 8, 7 and on: the bubble moves backward | none |
 
 At each firing the test counts the FULL wires (or EMPTY wires). It finds exactly one, the wire that
-the firing stage takes. These figures come from `pytest tests/test_models.py` at commit 3e92307.
-The same test breaks a copy of the models: without P the ring stalls, and without keepers it fails.
+the firing stage takes. The same test breaks a copy of the models: without P the ring stalls, and
+without keepers it fails.
+
+The test also takes a stage's latency from the lap time, over twelve laps. It compares the latency
+with the ring benches at tt. The test fails beyond 10%.
+
+| latency a stage | ring bench | body delays | `-gspecify -DJW_SPECIFY` | SDF from OpenSTA |
+|---|---|---|---|---|
+| forward, ring full1 | 324.2 ps | 346.4 ps | 346.4 ps | 321.4 ps |
+| reverse, ring empty1 | 225.3 ps | 235.7 ps | 235.7 ps | 225.7 ps |
+
+The ring bench figures come from `signoff sim` of ring_full1 and ring_empty1 at tt on the tree of
+commit b4d5f57. The test keeps a copy of them. The model's figures come from `pytest
+tests/test_models.py` at commit 5fb3d32. OpenSTA's SDF takes the input slew of a state wire as
+zero, since no arc drives it, so its arcs from pred are faster than the `specify` block's.
 
 ## Sizing
 
