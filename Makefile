@@ -6,7 +6,7 @@ CELLS := $(shell $(PYTHON) -m jetway.build cells)
 LOGIC_CELLS := $(shell $(PYTHON) -m jetway.build logic)
 CORNERS := tt ss
 
-.PHONY: all gds cdl lef verilog tech spec benches lib extract block views test signoff clean
+.PHONY: all gds cdl lef verilog tech spec benches lib extract rc block views test signoff clean
 all: gds cdl lef lib verilog tech spec benches block
 
 gds: $(addprefix gds-,$(CELLS))
@@ -26,6 +26,11 @@ v-%: lib
 # extracted netlists of the cells with logic, then Liberty at each corner from them
 extract: $(addprefix gds-,$(LOGIC_CELLS))
 	signoff extract signoff/jetway.toml $(LOGIC_CELLS)
+
+# the unloaded ring rows on the logic cells extracted with resistance, a stand-in until signoff
+# extracts them so
+rc: $(addprefix gds-,$(LOGIC_CELLS)) $(addprefix cdl-,$(LOGIC_CELLS)) extract
+	$(PYTHON) -m jetway.rcrings build/rc
 
 lib: extract
 	$(PYTHON) -m jetway.char $(CORNERS)

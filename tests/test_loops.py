@@ -333,7 +333,8 @@ def test_signoff_extracted_stage_passes_5_5_6_4(signoff_extracted, cell):
 @pytest.mark.xfail(strict=True, raises=AssertionError,
                    reason="a listed miss: signoff's extraction with resistance refuses the stages, since Magic "
                           "leaves their untapped n-well a piece apart from VDD, so signoff/jetway.toml keeps "
-                          "parasitics \"c\" and the netlists have no resistor")
+                          "parasitics \"c\" and the netlists have no resistor; tests/test_rc.py runs the check "
+                          "on the stand-in's netlists with resistance")
 @pytest.mark.parametrize("cell", STAGES)
 def test_signoff_extracted_stage_has_resistance(signoff_extracted, cell):
     found = loops.read(signoff_extracted / f"{cell}.spice")[0]

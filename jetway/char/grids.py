@@ -24,6 +24,9 @@ NS = 1e-9
 PF = 1e-12
 NW = 1e-9
 
+# two netlists' device sizes agree within this share
+SAME_SIZE = 1e-6
+
 # first input edge, after the operating point
 START_NS = 0.05
 
