@@ -3,7 +3,8 @@ Design review findings
 
 This table lists each finding of "jetway-stage: design review of the plan", of the second review
 of the plan's state-wire cases, of the review of that change and of the review of the work for plan
-steps 6 to 10. The rows U1 to U6 are faults found by trying the library as a new user would. For
+steps 6 to 10. The rows U1 to U6 are faults found by trying the library as a new user would. The
+rows V1 to V5 come from the review of the repairs to the ring benches. For
 each one you find the part it touches and the test or run that shows it mended. A finding whose
 part is not built yet says so, with the plan step that builds it, and stands in signoff/pending.
 
@@ -195,3 +196,34 @@ part is not built yet says so, with the plan step that builds it, and stands in 
      - README.md
      - The README lists what is built and what signoff/pending holds, and says that the last line of
        `signoff run` is the verdict.
+   * - V1
+     - a strength-only change on pred restarts Icarus Verilog's path to fire, so with `-gspecify`
+       the forward latency is 1.67 times the silicon's
+     - jetway/circuit.py, jetway/char/specify.py
+     - The paths from pred and succ are edge-sensitive. tests/test_models.py lets a pull-strength
+       fill go of pred 100 ps after it rose, and sees fire rise one pred arc after pred in both
+       modes. The same bench on the earlier model gave fire 100 ps late with `-gspecify`.
+   * - V2
+     - delays in the specify block alone stall both rings without `-gspecify`
+     - jetway/circuit.py
+     - The body keeps its delays unless `JW_SPECIFY` is defined. tests/test_models.py runs both rings
+       in the body's mode, with `-gspecify`, and with `-gspecify -DJW_SPECIFY`, and finds one token
+       or one bubble in order in each.
+   * - V3
+     - at the Liberty's heavier arc point the model's forward latency is 10.3% long
+     - jetway/char/grids.py, jetway/char/specify.py
+     - The stage's arcs are taken at a ring stage's slews and its one latch. tests/test_models.py
+       holds the forward and reverse latency a stage within 10% of the ring benches at tt, in each
+       mode.
+   * - V4
+     - OpenSTA's default SDF annotates nothing in Icarus Verilog, and says nothing
+     - doc/gasp64.md, tests/test_models.py
+     - The test writes SDF with `write_sdf -include_typ`, shows that doubled arcs lengthen the lap
+       by more than 40%, and holds the latency within 10% of the ring benches. It refuses any
+       annotator message but the two kinds that doc/gasp64.md names.
+   * - V5
+     - Magic's resistance netlist has another port order and other net names than signoff's
+     - flow/extract_rc.tcl, jetway/rc.py, jetway/rcrings.py
+     - jetway/rc.py writes each netlist in the port order and inner names of signoff's capacitance
+       netlist, with NET__ pieces. tests/test_rc.py runs the ring benches on the four logic cells
+       extracted with resistance at tt and ss and fails on a missed unloaded ring row.

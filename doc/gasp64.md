@@ -238,6 +238,48 @@ All these figures come from the `signoff run` of the clean-clone `.ci/run` of co
 netlists with capacitance alone. signoff cannot extract the logic cells with resistance yet, which
 signoff/pending records.
 
+### Master clear in the benches
+
+Each bench starts every state wire at the level opposite to the one that its stage's master clear
+sets, with `.ic`. So a stage that does not clear leaves the ring with the wrong count of tokens, and
+a ring row fails. tests/test_master_clear.py shows it. It gives the clear transistor of a copy of the
+extracted jw_gasp64_e its gate from keep_low in place of mc, and runs both decks at tt.
+
+| ring | laps | latency a stage | row |
+|---|---|---|---|
+| one full stage, jw_gasp64_e not clearing | 31 | 1.24 FO3 forward | gasp64_forward missed |
+| one empty stage, jw_gasp64_e not clearing | 25 | 1.15 FO3 reverse | gasp64_reverse missed |
+
+These come from `pytest tests/test_master_clear.py` on the tree of commit bc93e74. With the cells
+as they are, the benches keep every figure above.
+
+### With resistance
+
+`make rc` stands in for the extraction with resistance until signoff does it. It extracts jw_inv_1,
+both stages and jw_latch_1 from their layout in Magic with `extresist`. It writes each netlist as
+signoff's capacitance netlist of the same cell has it: the same port order, the same inner net
+names, each net's other pieces as NET__ joined by resistors, and the n-well tied to VDD as the row's
+taps tie it. Each net's capacitance comes from signoff's netlist and sits on the net's named node,
+because Magic's resistance output counts each coupling capacitor a second time to the substrate. It
+then runs both ring decks unloaded at tt and ss and judges the unloaded ring rows. It runs no DRC,
+LVS or match.
+
+| figure | tt, capacitance | tt, resistance | ss, capacitance | ss, resistance |
+|---|---|---|---|---|
+| FO3 | 51.49 ps | 51.81 ps | 81.40 ps | 81.75 ps |
+| forward latency, one full stage | 6.296 FO3 | 6.294 FO3 | 6.521 FO3 | 6.520 FO3 |
+| reverse latency, one empty stage | 4.377 FO3 | 4.379 FO3 | 4.489 FO3 | 4.489 FO3 |
+| fire pulse, one full stage | 5.058 FO3 | 5.063 FO3 | 5.288 FO3 | 5.302 FO3 |
+| fire pulse, one empty stage | 5.166 FO3 | 5.171 FO3 | 5.411 FO3 | 5.414 FO3 |
+| gate spread | 75.3% | 75.5% | 74.7% | 74.5% |
+
+The resistance column comes from `make rc` on a clean clone of commit bc93e74. The capacitance
+column comes from `signoff sim` of both benches at csw = 0, at tt on the tree of commit b4d5f57 and
+at ss on the clone of bc93e74, whose decks and cells are the same. The cells'
+resistors are at most 65 ohms, against transistors of kilohms, so every figure moves by less than 1%.
+Every unloaded ring row is met with resistance. tests/test_rc.py runs `make rc` and fails on a missed
+row, and it runs the loop check on both stages with resistance.
+
 ## Layout
 
 | cell | sites | size | area |
