@@ -108,6 +108,9 @@ how, and how to write SDF with OpenSTA that Icarus Verilog reads.
 | flow/def2gds.py | the block's GDS, from its DEF and the cells' GDS |
 | jetway/spef.py | a reader of the total capacitance of each net in the block's SPEF |
 | benches/ | ngspice decks that `signoff` runs on the extracted netlists |
+| flow/extract_rc.tcl | Magic's extraction of one cell with resistance, for `make rc` |
+| jetway/rc.py | the rewrite of Magic's netlist with resistance into the names of signoff's netlist |
+| jetway/rcrings.py | `make rc`: the ring benches on the netlists with resistance, judged by the unloaded ring rows |
 | signoff/ | the configuration, the locked limits and the pending list |
 
 `make` builds every view into build/, and the block jw_demo into build/block/. `make gds-CELL`,
@@ -116,7 +119,9 @@ the cells with logic and then the characteriser, which writes build/lib/jw_stage
 jw_stage_ss.lib and the two Liberty files for synthesis. The Verilog views take their delays from the
 typical one, so `make verilog` runs `make lib` first. `make block` reads the committed Liberty in
 lib/. `make loops` runs the loop check on the 6/4 stages' CDL and, where `signoff extract` has written
-them, on their extracted netlists. `make views` copies the built views over the committed ones. The
+them, on their extracted netlists. `make rc` stands in for signoff's extraction with resistance.
+It extracts the cells with logic in Magic with resistance into build/rc/ and runs the ring benches on
+them at tt and ss, and tests/test_rc.py runs it. `make views` copies the built views over the committed ones. The
 committed views are generated files, and signoff's rebuilt check holds them equal to a fresh build.
 GDS is built, never committed.
 
