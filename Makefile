@@ -54,12 +54,13 @@ block: gds lef tech
 	openroad -exit -no_init -no_splash -log build/block/jw_demo.log flow/block.tcl
 	$(PYTHON) -m flow.def2gds build/block/jw_demo.def build/block/jw_demo.gds
 
-# the loop check on the 6/4 stages' CDL, and on their extracted netlists once signoff extract wrote them
+# the loop check on the stages' CDL, and on their extracted netlists once signoff extract wrote them
+STAGE_CELLS := jw_gasp64_e jw_gasp64_f jw_gasp91_hl jw_gasp91_lh
 .PHONY: loops
-loops: cdl-jw_gasp64_e cdl-jw_gasp64_f
-	@echo "loops: CDL build/cdl/jw_gasp64_e.cdl build/cdl/jw_gasp64_f.cdl"
-	@echo "loops: extracted $(or $(wildcard build/extracted/jw_gasp64_*.spice),none (signoff extract has not written build/extracted/jw_gasp64_*.spice))"
-	$(PYTHON) -m jetway.loops build/cdl/jw_gasp64_e.cdl build/cdl/jw_gasp64_f.cdl $(wildcard build/extracted/jw_gasp64_*.spice)
+loops: $(addprefix cdl-,$(STAGE_CELLS))
+	@echo "loops: CDL $(addprefix build/cdl/,$(addsuffix .cdl,$(STAGE_CELLS)))"
+	@echo "loops: extracted $(or $(wildcard build/extracted/jw_gasp*.spice),none (signoff extract has not written build/extracted/jw_gasp*.spice))"
+	$(PYTHON) -m jetway.loops $(addprefix build/cdl/,$(addsuffix .cdl,$(STAGE_CELLS))) $(wildcard build/extracted/jw_gasp*.spice)
 
 views: all
 	$(PYTHON) -m jetway.views

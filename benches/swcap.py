@@ -9,9 +9,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from cells.gasp64.circuit import CELLS
 from demo import block, rings
-from jetway import spef
+from jetway import build, spef
 from jetway.char import decks, grids, logic, sim
 from jetway.char.sim import CharacterisationError
 
@@ -28,7 +27,7 @@ class SwcapError(RuntimeError):
 def state_wires():
     """{wire: [(instance, cell, pin)]} of every state wire of the rings, as demo/rings.py joins them."""
     found = {}
-    for ring in rings.RINGS:
+    for ring in rings.all_rings():
         stages = rings.stages(ring)
         for pin in STATE_PINS:
             for instance, cell, pins in stages:
@@ -58,7 +57,7 @@ def signoff_environment():
 def capacitance_job(cell, pin, given):
     """The characteriser's deck of the charge into one pin with the cell's drivers off, on the
     netlist and models that signoff gives; (deck, names)."""
-    circuit = CELLS[cell]
+    circuit = build.circuits()[cell]
     vdd = float(given["vdd"])
     ports = sim.subcircuit_ports(given["netlist"], cell)
     side = {}
@@ -112,7 +111,7 @@ def main(argv=None):
         wires = state_wires()
         nets = spef.read(arguments.spef, block.DESIGN)
         print(f"swcap: {len(nets)} nets in {arguments.spef}; {len(wires)} state wires of the rings "
-              f"{', '.join(rings.RINGS)}")
+              f"{', '.join(rings.all_rings())}")
         wire_ff = wire_loads(nets, wires)
         pin_ff = pin_loads({cell for ends in wires.values() for _, cell, _ in ends}, given)
     except (SwcapError, spef.SpefError, CharacterisationError, OSError) as error:

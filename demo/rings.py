@@ -3,14 +3,25 @@
 import pathlib
 import sys
 
-WHAT = ("two rings of ten 6/4 GasP stages, one with one full stage and one with one empty stage, each "
-        "stage's fire driving a latch of the ring's data bit, which flips each lap")
+WHAT = ("three rings of ten GasP stages: 6/4 stages with one full stage and with one empty stage, and "
+        "one full stage with a 9/1 pair; each stage's fire drives a latch of the ring's data bit, which "
+        "flips each lap")
 STAGES = 10
 RINGS = {"full1": ("jw_gasp64_f", "jw_gasp64_e"), "empty1": ("jw_gasp64_e", "jw_gasp64_f")}
 
+# a ring of one full stage whose stages 3 and 4 are a 9/1 pair
+RINGS91 = {"ring91_full1": ("jw_gasp64_f", "jw_gasp64_e", "jw_gasp64_e", "jw_gasp91_hl", "jw_gasp91_lh")
+                           + ("jw_gasp64_e",) * (STAGES - 5)}
+
+
+def all_rings():
+    return list(RINGS) + list(RINGS91)
+
 
 def stage_cells(ring):
-    """The cell of each stage of a ring: the odd one first."""
+    """The cell of each stage of a ring: the odd one first in a 6/4 ring."""
+    if ring in RINGS91:
+        return list(RINGS91[ring])
     odd, rest = RINGS[ring]
     return [odd] + [rest] * (STAGES - 1)
 
@@ -19,10 +30,16 @@ def state_wire(ring, i):
     return f"{ring}_sw{i % STAGES}"
 
 
+def mc_net(ring):
+    """The master clear of a ring's stages: the 6/4 rings share one buffer, and the ring with the 9/1
+    pair has its own, since one jw_inv_1 passes its max_capacitance on thirty mc pins."""
+    return f"{ring}_mc" if ring in RINGS91 else "mc_buffered"
+
+
 def stages(ring, prefix=""):
     """(instance, cell, {pin: net}) of each stage; stage i's pred is wire i - 1 and its succ wire i."""
     return [(f"{prefix}{ring}_stage{i}", cell,
-             {"mc": "mc_buffered", "fire": f"{ring}_fire{i}",
+             {"mc": mc_net(ring), "fire": f"{ring}_fire{i}",
               "pred": state_wire(ring, i - 1), "succ": state_wire(ring, i)})
             for i, cell in enumerate(stage_cells(ring))]
 
@@ -47,7 +64,7 @@ def latches(ring, prefix=""):
 
 
 def ring_instances(ring, prefix=""):
-    """(instance, cell, {pin: net}) of one ring's stages and latches, with mc_buffered as its master clear."""
+    """(instance, cell, {pin: net}) of one ring's stages and latches, with mc_net(ring) as its master clear."""
     return stages(ring, prefix) + latches(ring, prefix)
 
 
@@ -56,7 +73,7 @@ def inputs():
 
 
 def outputs():
-    return [f"{name}_data_out" for name in RINGS]
+    return [f"{name}_data_out" for name in all_rings()]
 
 
 def instances():
@@ -65,7 +82,9 @@ def instances():
     max_capacitance, so the bit, which flips each lap, shows that the ring runs."""
     found = [("mc_inv0", "jw_inv_1", {"A": "mc", "Y": "mc_bar"}),
              ("mc_inv1", "jw_inv_1", {"A": "mc_bar", "Y": "mc_buffered"})]
-    for name in RINGS:
+    for name in RINGS91:
+        found.append((f"{name}_mc_buffer", "jw_inv_1", {"A": "mc_bar", "Y": mc_net(name)}))
+    for name in all_rings():
         found += ring_instances(name)
         found.append((f"{name}_data_buffer", "jw_inv_1", {"A": data_wire(name, 0), "Y": f"{name}_data_out"}))
     return found

@@ -43,6 +43,7 @@ class Stage:
     keeps: tuple       # (wire, level) held weakly while the wire is at that level
     gate_input: str
     gate_count: int
+    go_gates: int = 0  # gates from go, the AND that a drive may take as its enable, to fire
 
 
 @dataclasses.dataclass(frozen=True)
@@ -108,24 +109,28 @@ def _stage_model(c, delays):
     (output, expression), = c.function.items()
     late = {name: f"{name}_late" for name in delays["inputs"]}
 
-    # the Liberty's arcs from the specify block or SDF, or else from the body
-    lines = [f"`ifdef {SPECIFY_DEFINE}",
-             f"  assign {output} = {expression};",
-             "`else",
-             f"  wire {', '.join(late.values())}, go;"]
-    lines += [f"  assign {_delay(delays['inputs'][name])} {late[name]} = {name};" for name in late]
-    lines.append("  assign go = " + re.sub(r"[A-Za-z_][A-Za-z0-9_]*", lambda m: late.get(m.group(0), m.group(0)),
-                                          expression) + ";")
+    body = [f"  wire {', '.join(late.values())}, go;"]
+    body += [f"  assign {_delay(delays['inputs'][name])} {late[name]} = {name};" for name in late]
+    body.append("  assign go = " + re.sub(r"[A-Za-z_][A-Za-z0-9_]*", lambda m: late.get(m.group(0), m.group(0)),
+                                         expression) + ";")
+
+    # the Liberty's arcs from the specify block or SDF, or else from the body. A stage that drains
+    # pred with go, a gate before fire, keeps its inputs' delays in both: without them the drain
+    # would end the pulse before fire rises
+    if any(drive.enable == "go" for drive in c.stage.drives):
+        lines = body + [f"`ifdef {SPECIFY_DEFINE}", f"  assign {output} = go;", "`else"]
+    else:
+        lines = [f"`ifdef {SPECIFY_DEFINE}", f"  assign {output} = {expression};", "`else"] + body
     lines += [f"  assign {_delay(delays['output'])} {output} = go;", "`endif"]
 
-    # a fire's drive lets go just after its wire reaches the level, once the neighbour's keeper
+    # a firing's drive lets go just after its wire reaches the level, once the neighbour's keeper
     # holds it: path delays may lengthen the pulse into the neighbour's next drive
     for drive in c.stage.drives:
         name = f"{drive.wire}_by_{drive.enable}"
         strength = "highz0, pull1" if drive.level else "pull0, highz1"
         lines += [f"  wire {name};",
                   f"  assign {_delay(delays['drives'][drive])} {name} = {drive.enable};"]
-        if drive.enable != "fire":
+        if drive.enable == "mc":
             lines.append(f"  bufif1 ({strength}) ({drive.wire}, 1'b{drive.level}, {name});")
             continue
         reached, done = f"{drive.wire}_at_{drive.level}", f"{name}_done"

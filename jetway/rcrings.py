@@ -38,7 +38,9 @@ class RcRingsError(RuntimeError):
 
 # Extraction --------------------------------------------------------------------------------------
 def logic_cells():
-    return [name for name, circuit in build.circuits().items() if circuit.logic]
+    """The cells of the ring benches: the 6/4 rings' stages and latches, and the inverters of their
+    master clear and FO3 chain."""
+    return sorted({cell for ring in rings.RINGS for _, cell, _ in rings.ring_instances(ring)} | {"jw_inv_1"})
 
 
 def extract(cell, gds, capacitance, folder):

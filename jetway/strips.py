@@ -179,6 +179,27 @@ class Plan:
 
 
 # wires ----------------------------------------------------------------------------------------------
+class Spread(Plan):
+    """A plan whose columns keep extra room: least maps an item's name to (an earlier item's name, the
+    least centre distance between them); the columns from there on move right together."""
+
+    def __init__(self, columns, least):
+        super().__init__(columns)
+        x, shift = [], 0
+        for c, x0 in zip(self.columns, self.x):
+            names = [i.name for i in (c.n, c.p) if i is not None and i.name]
+            at = r.snap(x0 + shift)
+            for name in names:
+                if name in least:
+                    before, distance = least[name]
+                    at = max(at, r.snap(self.at[before] + distance))
+            shift = r.snap(at - x0)
+            x.append(at)
+            for name in names:
+                self.at[name] = at
+        self.x = x
+
+
 def hline(cell, layer, y, x0, x1, w=None):
     """A horizontal wire of width w centred on y from x0 to x1 (the ends are exact)."""
     w = w if w is not None else (r.M1_a if layer == "Metal1" else r.L_MIN)

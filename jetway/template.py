@@ -261,6 +261,18 @@ GASP64_LENGTH = {
     "MCP": r.L_MIN,
 }
 
+# device widths of the 9/1 stages in um by form, (N, P) for an inverter or a two-input gate; D is
+# each device of the drain pair and F the lonesome fill, nmos in hl and pmos in lh. The pred chain's
+# fourth gate G4 takes mc, and AND is the NAND (hl) or NOR (lh) beside the drain pair
+GASP91_WIDTH = {
+    "hl": {"I1": (0.30, 0.45), "I2": (0.30, 0.45), "I3": (0.40, 0.60), "G4": (0.40, 1.20), "AND": (0.80, 0.60),
+           "I6": (0.70, 1.40), "I7": (0.30, 0.50), "I8": (0.60, 1.00), "KI": (0.15, 0.22),
+           "D": 1.40, "F": 1.20, "MC": 0.30},
+    "lh": {"I1": (0.30, 0.45), "I2": (0.30, 0.45), "I3": (0.40, 0.60), "G4": (0.80, 0.60), "AND": (0.40, 1.60),
+           "I6": (0.50, 0.90), "I7": (0.70, 1.40), "I8": (0.60, 1.20), "KI": (0.15, 0.22), "MCI": (0.15, 0.22),
+           "D": 2.40, "F": 2.00, "MC": 0.45},
+}
+
 # device widths of jw_latch_1 in um, (N, P) for an inverter or a transmission gate; the output
 # inverter is the kit's drive 1, the fire inverter and the feedback at the least, to keep fire's load small
 LATCH_WIDTH = {

@@ -193,7 +193,7 @@ def test_good_block_fire_loads_stay_within_max_capacitance(good_block):
     assert re.search(r"^block: max_capacitance: no violator at tt ss$", text, re.M), text[-3000:]
     found = {corner: (int(count), float(load), net) for corner, count, load, net in FIRE_LINE.findall(text)}
     assert set(found) == {"tt", "ss"}
-    stages = sum(cell.startswith("jw_gasp64") for _, cell, _ in block.instances())
+    stages = sum(cell.startswith(("jw_gasp64", "jw_gasp91")) for _, cell, _ in block.instances())
     for corner, (count, load, net) in found.items():
         cell = kitlib.read(ROOT / "lib" / f"jw_stage_{corner}.lib", "jw_gasp64_e")
         limit = float(cell.pin("fire").attribute("max_capacitance", corner)) * cell.capacitance_unit * 1e15

@@ -10,6 +10,7 @@ import sys
 import pytest
 
 from cells.gasp64 import circuit as gasp64
+from cells.gasp91 import circuit as gasp91
 from jetway import build, circuit, loops
 from jetway.template import LOOP_COUNTS, T, is_keeper
 
@@ -145,6 +146,80 @@ def test_gates_match_the_hand_count(tmp_path, cell, hand):
     g = loops.graph(loops.read(real_cdl(tmp_path, cell))[0])
     print(f"{cell}: {g.number_of_edges()} edges")
     assert set(g.edges) == edges
+
+
+# The 9/1 stages -----------------------------------------------------------------------------------
+STAGES_91 = ("jw_gasp91_hl", "jw_gasp91_lh")
+
+
+def real_cdl_91(folder, cell):
+    path = folder / f"{cell}.cdl"
+    path.write_text(circuit.cdl(gasp91.CELLS[cell], "tests/test_loops.py"))
+    return path
+
+
+@pytest.mark.parametrize("cell", STAGES_91)
+@pytest.mark.parametrize("form", ["cdl", "extracted", "extracted_rc"])
+def test_real_9_1_stage_passes_5_5_9_1(tmp_path, cell, form):
+    path = real_cdl_91(tmp_path, cell)
+    if form == "extracted":
+        path = extracted_form(path, tmp_path)
+    if form == "extracted_rc":
+        path = extracted_rc_form(path, tmp_path)
+    counts = LOOP_COUNTS["jw_gasp91"]
+    assert (counts["loop"], counts["forward"], counts["reverse"]) == (5, 9, 1)
+    results = run(path)
+    assert [text for passed, text in results if passed] == [
+        f"{cell}: the shortest loop through pred has 5 gates",
+        f"{cell}: the shortest loop through succ has 5 gates",
+        f"{cell}: the shortest forward path from pred to succ has 9 gates",
+        f"{cell}: the shortest reverse path from succ to pred has 1 gates"]
+
+
+# jw_gasp91_hl's gates, counted by reading its CDL
+HAND_COUNT_HL = {
+    "I1": (("MI1N", "MI1P"), ("pred",), ("pred_1",), ()),
+    "I2": (("MI2N", "MI2P"), ("pred_1",), ("pred_2",), ()),
+    "I3": (("MI3N", "MI3P"), ("pred_2",), ("pred_3",), ()),
+    "G4": (("MG4NA", "MG4NB", "MG4PA", "MG4PB"), ("mc", "pred_3"), ("pred_4",), ()),
+    "AND": (("MANDNA", "MANDNB", "MANDPA", "MANDPB"), ("pred_4", "succ"), ("go_bar",), ()),
+    "D": (("MD1", "MD2", "MMC", "MKP1", "MKP2", "MKP3"), ("mc", "pred_4", "succ"), ("pred",),
+          ("MKP1", "MKP2", "MKP3")),
+    "I6": (("MI6N", "MI6P"), ("go_bar",), ("fire",), ()),
+    "I7": (("MI7N", "MI7P"), ("fire",), ("fire_bar",), ()),
+    "I8": (("MI8N", "MI8P"), ("fire_bar",), ("fill",), ()),
+    "F": (("MF", "MKS1", "MKS2"), ("fill",), ("succ",), ("MKS1", "MKS2")),
+    "KI": (("MKIN", "MKIP"), ("succ",), ("succ_bar",), ()),
+}
+
+# the paths of jw_gasp91_hl, read off the same CDL
+PATHS_HL = {
+    "loop through pred": ["pred", "pred_1", "pred_2", "pred_3", "pred_4", "pred"],
+    "loop through succ": ["succ", "go_bar", "fire", "fire_bar", "fill", "succ"],
+    "forward": ["pred", "pred_1", "pred_2", "pred_3", "pred_4", "go_bar", "fire", "fire_bar", "fill", "succ"],
+    "reverse": ["succ", "pred"],
+}
+
+
+def test_9_1_gates_and_paths_match_the_hand_count(tmp_path):
+    cell = loops.read(real_cdl_91(tmp_path, "jw_gasp91_hl"))[0]
+    found = loops.gates(cell)
+    for gate in found:
+        print(f"jw_gasp91_hl: {gate.name}: {' '.join(gate.inputs)} -> {' '.join(gate.outputs)}")
+    assert {(tuple(sorted(g.devices)), g.inputs, g.outputs, tuple(sorted(g.keepers))) for g in found} == \
+        {(tuple(sorted(devices)), inputs, outputs, keepers) for devices, inputs, outputs, keepers in HAND_COUNT_HL.values()}
+    digraph = loops.graph(cell)
+    assert loops.shortest_loop(digraph, "pred") == PATHS_HL["loop through pred"]
+    assert loops.shortest_loop(digraph, "succ") == PATHS_HL["loop through succ"]
+    assert loops.shortest_path(digraph, "pred", "succ") == PATHS_HL["forward"]
+    assert loops.shortest_path(digraph, "succ", "pred") == PATHS_HL["reverse"]
+
+
+def test_9_1_stage_with_a_pred_chain_of_three_fails():
+    found = failures(CASES / "gasp91_hl_pred_chain3.cdl")
+    print(f"gasp91_hl_pred_chain3.cdl: {found}")
+    assert found == ["jw_gasp91_hl: the shortest loop through pred has 4 gates, not 5",
+                     "jw_gasp91_hl: the shortest forward path from pred to succ has 8 gates, not 9"]
 
 
 # The real stage spelled otherwise ----------------------------------------------------------------

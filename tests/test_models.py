@@ -7,6 +7,7 @@ import subprocess
 
 import pytest
 
+from cells.gasp91.circuit import FULL
 from demo import rings
 from jetway import build, circuit, kitlib
 from jetway.char import specify
@@ -23,7 +24,8 @@ def bench(ring, laps=LAPS):
     """A testbench of one ring of jw_demo from its own description: master clear for 5 ns, then
     laps laps; it prints each fire's rise with the state wires, and each fire's fall with its
     latch's D and Q."""
-    parts = rings.ring_instances(ring)
+    parts = [(name, cell, {pin: "mc_buffered" if net == rings.mc_net(ring) else net for pin, net in pins.items()})
+             for name, cell, pins in rings.ring_instances(ring)]
     nets = sorted({net for _, _, pins in parts for net in pins.values()} - {"mc_buffered"})
     lines = ["`timescale 1ns/1ps", "module ring_bench;", "  reg mc_buffered;"]
     lines += [f"  wire {net};" for net in nets]
@@ -90,7 +92,12 @@ def events(lines):
     return found
 
 
-def check_ring(lines, odd_stage, step):
+def full_levels(ring):
+    """The level that means FULL on each state wire of a ring, from the stage whose succ it is."""
+    return [FULL[cell[-2:]]["succ"] if cell.startswith("jw_gasp91") else 1 for cell in rings.stage_cells(ring)]
+
+
+def check_ring(lines, odd_stage, step, ring="full1"):
     """Check a ring's run: one token (step 1) or one bubble (step -1) that every stage passes in turn;
     return the stages' order, the count of firings of each stage, and the latches' D and Q at each
     fall of fire."""
@@ -100,9 +107,10 @@ def check_ring(lines, odd_stage, step):
     assert not unknown, f"state wires unknown after master clear (ps, wire): {unknown[:5]}"
     cleared = [values for kind, _, _, values in found if kind == "cleared"]
     assert len(cleared) == 1
+    full = full_levels(ring)
     levels = [int(level) for level in cleared[0]]
     print(f"models: state wires after master clear: {''.join(map(str, levels))}")
-    odd = [i for i, level in enumerate(levels) if level == (1 if step > 0 else 0)]
+    odd = [i for i, level in enumerate(levels) if (level == full[i]) == (step > 0)]
     assert odd == [(odd_stage - 1) % rings.STAGES], levels
 
     rises = [(time, stage, [int(v) for v in values]) for kind, time, stage, values in found if kind == "rise"]
@@ -114,13 +122,17 @@ def check_ring(lines, odd_stage, step):
     for before, after in zip(order, order[1:]):
         assert after == (before + step) % rings.STAGES, f"stage {after} fired after stage {before}"
 
-    # count the tokens: at each rise the only full (or empty) wire is the one the stage takes
+    # count the tokens: at each rise the only full (or empty) wire is the one the stage takes; a
+    # 9/1 stage drains pred a gate before fire, so its token is on no wire then
+    early = [any(drive.enable == "go" for drive in build.circuits()[cell].stage.drives)
+             for cell in rings.stage_cells(ring)]
     for time, stage, levels in rises:
         pred, succ = (stage - 1) % rings.STAGES, stage
         if step > 0:
-            assert [i for i, level in enumerate(levels) if level] == [pred], (time, stage, levels)
+            taken = [] if early[stage] else [pred]
+            assert [i for i, level in enumerate(levels) if level == full[i]] == taken, (time, stage, levels)
         else:
-            assert [i for i, level in enumerate(levels) if not level] == [succ], (time, stage, levels)
+            assert [i for i, level in enumerate(levels) if level != full[i]] == [succ], (time, stage, levels)
     counts = [order.count(i) for i in range(rings.STAGES)]
     print(f"models: firings per stage {counts}, first {order[:12]}")
     assert counts == [LAPS] * rings.STAGES
@@ -143,9 +155,18 @@ def test_ring_of_models_passes_one_token_or_bubble(tmp_path, ring, odd_stage, st
     """full1 holds one token, which moves forward stage by stage; empty1 holds one bubble, which moves
     backward. stage 0 is the odd stage in both."""
     assert rings.stage_cells(ring)[odd_stage] != rings.stage_cells(ring)[1]
-    order, counts, falls = check_ring(simulate(tmp_path, ring, flags=flags), odd_stage, step)
+    order, counts, falls = check_ring(simulate(tmp_path, ring, flags=flags), odd_stage, step, ring)
     print(f"models: {ring}: {sum(counts)} firings, {LAPS} laps, the {'token' if step > 0 else 'bubble'} "
           f"moving {'forward' if step > 0 else 'backward'}")
+
+
+@pytest.mark.parametrize("flags", [(), ("-gspecify", f"-D{circuit.SPECIFY_DEFINE}")], ids=["delays", "specify-define"])
+def test_ring_with_a_9_1_pair_passes_one_token(tmp_path, flags):
+    """ring91_full1's token moves forward through both 9/1 stages, whose middle wire is LO-is-FULL."""
+    assert rings.stage_cells("ring91_full1")[3:5] == ["jw_gasp91_hl", "jw_gasp91_lh"]
+    assert full_levels("ring91_full1")[2:5] == [1, 0, 1]
+    order, counts, _ = check_ring(simulate(tmp_path, "ring91_full1", flags=flags), 0, 1, "ring91_full1")
+    print(f"models: ring91_full1: {sum(counts)} firings, the token moving forward")
 
 
 def test_full1_bit_flips_each_lap(tmp_path):
@@ -189,7 +210,7 @@ def test_ring_without_keepers_fails(tmp_path):
             ("wire keep_succ = succ === 1'b0;", "wire keep_succ = 1'b0;")]
     models = broken(tmp_path, {"jw_gasp64_e": lost, "jw_gasp64_f": lost})
     with pytest.raises(AssertionError) as error:
-        check_ring(simulate(tmp_path, "empty1", models), 0, -1)
+        check_ring(simulate(tmp_path, "empty1", models), 0, -1, "empty1")
     print(f"models: without keepers: {str(error.value).splitlines()[0]}")
 
 

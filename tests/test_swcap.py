@@ -22,7 +22,10 @@ LARGEST = re.compile(r"^swcap: the largest wire alone is (\S+), \S+ fF; the larg
 
 # the stand-in stages' pins in fF, from stages.spice
 PIN_FF = {("jw_gasp64_e", "pred"): 1, ("jw_gasp64_e", "succ"): 2, ("jw_gasp64_f", "pred"): 4,
-          ("jw_gasp64_f", "succ"): 8}
+          ("jw_gasp64_f", "succ"): 8, ("jw_gasp91_hl", "pred"): 3, ("jw_gasp91_hl", "succ"): 5,
+          ("jw_gasp91_lh", "pred"): 6, ("jw_gasp91_lh", "succ"): 7}
+PIN = re.compile(r"^swcap: (jw_\w+) (pred|succ): (\S+) fF rising, (\S+) fF falling$", re.M)
+WIRE = re.compile(r"^swcap: (\w+): wire (\S+) fF, (.*), total (\S+) fF$", re.M)
 
 
 def run_swcap(spef, folder, netlist="stages.spice", environment=None):
@@ -43,7 +46,7 @@ def figures(text):
 
 def stand_in_total(wire, wire_ff):
     """A wire's load with the stand-in pins of its two stages, found from demo/rings.py's wiring."""
-    ends = [(cell, pin) for ring in rings.RINGS for _, cell, pins in rings.stages(ring)
+    ends = [(cell, pin) for ring in rings.all_rings() for _, cell, pins in rings.stages(ring)
             for pin in ("pred", "succ") if pins[pin] == wire]
     assert len(ends) == 2
     return wire_ff + sum(PIN_FF[end] for end in ends)
@@ -52,9 +55,12 @@ def stand_in_total(wire, wire_ff):
 # Figures of the cases -------------------------------------------------------------------------
 # case: the largest wire alone and its fF, the largest with its stand-in pins and their fF. The sums:
 # full1_sw9 joins full1_stage9/succ (e, 2 fF) and full1_stage0/pred (f, 4 fF); every empty1 wire
-# but sw0 and sw9 joins an f succ (8 fF) and an f pred (4 fF)
+# but sw0 and sw9 joins an f succ (8 fF) and an f pred (4 fF); ring91_full1_sw3 joins
+# ring91_full1_stage3/succ (hl, 5 fF) and ring91_full1_stage4/pred (lh, 6 fF), the heaviest ring91
+# wire in the rings case at 0.33 + 11 = 11.33 fF, under empty1_sw5's 12.95 fF
 FIGURES = {
     "rings": ("full1_sw9", 1.9, "empty1_sw5", 0.95 + 12),
+    "ring91_pair": ("ring91_full1_sw3", 9.5, "ring91_full1_sw3", 9.5 + 11),
     "just_past": ("full1_sw9", 10.001, "full1_sw9", 10.001 + 6),
     "just_under": ("full1_sw9", 9.999, "full1_sw9", 9.999 + 6),
     "larger_first": ("empty1_sw3", 7.5, "empty1_sw3", 7.5 + 12),
@@ -84,10 +90,34 @@ def test_only_the_rings_state_wires_count(tmp_path):
     status, text = run_swcap(CASES / "rings_spef.txt", tmp_path)
     assert status == 0
     per_wire = sorted(name[:-3] for name in figures(text) if name not in ("max_ff", "total_max_ff"))
-    expected = sorted(rings.state_wire(ring, i) for ring in rings.RINGS for i in range(rings.STAGES))
+    expected = sorted(rings.state_wire(ring, i) for ring in rings.all_rings() for i in range(rings.STAGES))
     print(f"per-wire figures: {' '.join(per_wire)}")
-    assert per_wire == expected
-    assert "full1_sw10" not in per_wire and "mc_buffered" not in per_wire
+    assert per_wire == expected and len(per_wire) == 30
+    assert {f"ring91_full1_sw{i}" for i in range(10)} <= set(per_wire)
+    assert not {"full1_sw10", "mc_buffered", "ring91_full1_fire3"} & set(per_wire)
+    assert re.search(r"^swcap: 34 nets in .*; 30 state wires of the rings full1, empty1, ring91_full1$", text, re.M)
+
+
+def test_each_stand_in_pin_measures_its_own_capacitor(tmp_path):
+    status, text = run_swcap(CASES / "rings_spef.txt", tmp_path)
+    assert status == 0
+    measured = {(cell, pin): max(float(rise), float(fall)) for cell, pin, rise, fall in PIN.findall(text)}
+    assert sorted(measured) == sorted(PIN_FF)
+    for key, load in PIN_FF.items():
+        assert measured[key] == pytest.approx(load, abs=2e-4), key
+
+
+def test_each_wire_total_holds_its_own_stages_pins(tmp_path):
+    status, text = run_swcap(CASES / "ring91_pair_spef.txt", tmp_path)
+    assert status == 0
+    lines = WIRE.findall(text)
+    assert len(lines) == 30
+    for wire, wire_ff, _, total_ff in lines:
+        assert float(total_ff) == pytest.approx(stand_in_total(wire, float(wire_ff)), abs=2e-4), wire
+
+    # the pair's wire by hand: hl's succ 5 fF and lh's pred 6 fF
+    pins = {wire: ends for wire, _, ends, _ in lines}
+    assert pins["ring91_full1_sw3"] == "ring91_full1_stage3/succ 5.0000, ring91_full1_stage4/pred 6.0000"
 
 
 # Inputs that give no load ---------------------------------------------------------------------
@@ -97,7 +127,8 @@ REFUSED = {
     "d_net_without_number": r"'\*D_NET \*16' has no total capacitance",
     "units_ff": r"\*C_UNIT 1 FF, not 1 PF",
     "pin_cap": r'\*DESIGN_FLOW lacks "PIN_CAP NONE"',
-    "missing_wire": "the SPEF lacks 1 of 20 state wires: empty1_sw7",
+    "missing_wire": "the SPEF lacks 1 of 30 state wires: empty1_sw7",
+    "missing_ring91_wire": "the SPEF lacks 1 of 30 state wires: ring91_full1_sw3$",
 }
 
 
@@ -111,7 +142,9 @@ def test_bad_spef_fails(tmp_path, case):
 
 @pytest.mark.parametrize("netlist, error", [
     ("stages_broken.spice", r"jw_gasp64_f_\w+\.sp: ngspice exited 1"),
-    ("stage_e_only.spice", "holds no subcircuit jw_gasp64_f"),
+    ("stages_broken_lh.spice", r"jw_gasp91_lh_\w+\.sp: ngspice exited 1"),
+    ("stage_e_only.spice", "holds no subcircuit jw_gasp64_f$"),
+    ("stages_without_lh.spice", "holds no subcircuit jw_gasp91_lh$"),
 ])
 def test_failed_pin_simulation_fails(tmp_path, netlist, error):
     status, text = run_swcap(CASES / "rings_spef.txt", tmp_path, netlist=netlist)
@@ -187,5 +220,6 @@ def test_largest_routed_state_wire_matches_its_length_and_the_lef(good_block, tm
           f"LEF {estimate * 1000:.4f} fF; SPEF to ground {ground * 1000:.4f} fF, coupling {coupling * 1000:.4f} fF, "
           f"total {total * 1000:.4f} fF; max_ff {max_ff}")
     assert max_ff == pytest.approx(total * 1000, rel=1e-5)
-    assert total == pytest.approx(ground + coupling, abs=1e-8)
+    # the SPEF prints six digits of the total and of each part
+    assert total == pytest.approx(ground + coupling, rel=1e-5)
     assert estimate > 0 and 1 / 1.4 < ground / estimate < 1.4

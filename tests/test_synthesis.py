@@ -198,7 +198,7 @@ def test_committed_synthesis_liberty_is_the_full_one_without_the_stage_cells(cor
     full_name, full_header, full_cells = split(full(corner))
     synth_name, synth_header, synth_cells = split(synth(corner))
     print(f"{corner}: {len(full_cells)} cells, {len(synth_cells)} for synthesis; stage cells {stage_cells()}")
-    assert stage_cells() == ["jw_gasp64_e", "jw_gasp64_f"]
+    assert stage_cells() == ["jw_gasp64_e", "jw_gasp64_f", "jw_gasp91_hl", "jw_gasp91_lh"]
     assert (full_name, synth_name) == (f"library (jw_stage_{corner}) {{", f"library (jw_stage_synth_{corner}) {{")
     assert synth_header == full_header
     assert list(synth_cells) == [cell for cell in full_cells if cell not in stage_cells()]

@@ -2,7 +2,7 @@
 
 from jetway import rules as r
 from jetway.draw import Cell
-from jetway.strips import BESIDE, CAP, LANE_PITCH, POLY_PAD, Column as C, Gate as G, Node as N, Plan, Router
+from jetway.strips import BESIDE, CAP, LANE_PITCH, POLY_PAD, Column as C, Gate as G, Node as N, Router, Spread
 from jetway.template import T
 
 from .circuit import CELLS
@@ -21,27 +21,6 @@ Y_BAR = r.snap(Y_PC + HP + r.Gat_b + HL)
 Y_FB = r.snap(Y_BAR + HL + r.Gat_b + HP)
 Y_HIGH = r.snap(Y_FB + LANE_PITCH)
 Y_MID = T.track_y[3]
-
-
-class Spread(Plan):
-    """A plan whose columns keep extra room: least maps an item's name to (an earlier item's name, the
-    least centre distance between them); the columns from there on move right together."""
-
-    def __init__(self, columns, least):
-        super().__init__(columns)
-        x, shift = [], 0
-        for c, x0 in zip(self.columns, self.x):
-            names = [i.name for i in (c.n, c.p) if i is not None and i.name]
-            at = r.snap(x0 + shift)
-            for name in names:
-                if name in least:
-                    before, distance = least[name]
-                    at = max(at, r.snap(self.at[before] + distance))
-            shift = r.snap(at - x0)
-            x.append(at)
-            for name in names:
-                self.at[name] = at
-        self.x = x
 
 
 def columns(c):

@@ -16,6 +16,8 @@ PIN_CLASS = {
     ("jw_inv_1", "Y"): "drive1",
     ("jw_gasp64_e", "fire"): "fire",
     ("jw_gasp64_f", "fire"): "fire",
+    ("jw_gasp91_hl", "fire"): "fire",
+    ("jw_gasp91_lh", "fire"): "fire",
     ("jw_latch_1", "Q"): "drive1",
 }
 
@@ -46,7 +48,8 @@ SLEW_LOW = 0.2
 SLEW_HIGH = 0.8
 
 # time after an input edge for the output to settle: a base and a share per pF of load
-SETTLE_NS = 0.6
+# (a 9/1 stage's seven gates from pred to fire take most of a nanosecond at ss)
+SETTLE_NS = 1.0
 SETTLE_NS_PER_PF = 30.0
 
 # largest time step as a share of the input ramp, never above this many ns

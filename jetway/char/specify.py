@@ -88,7 +88,8 @@ def stage_delays(liberty, circuit):
     """Delays of a stage's Verilog model, in ns, all from the Liberty arcs to fire. fire follows
     its inputs after the fastest arc; each input is held back by its arc's excess over the fastest,
     so that each arc is the Liberty's. A state-wire drive follows its enable through its chain of
-    gates, each taking the mean gate delay of the path from the stage's gate_input to fire."""
+    gates, each taking the mean gate delay of the path from the stage's gate_input to fire. A drive
+    that go enables starts from the moment the AND acts, go_gates before fire."""
     arcs = _arcs(liberty, circuit)
     (_, expression), = circuit.function.items()
     base = tuple(min(arc[edge] for arc in arcs.values()) for edge in (0, 1))
@@ -106,5 +107,11 @@ def stage_delays(liberty, circuit):
 
     # a drive stops as its enable falls: a later stop can overlap the neighbour's opposite drive,
     # and a fight leaves the wire x
-    drives = {drive: (drive.gates * gate, 0.0) for drive in circuit.stage.drives}
+    # go, the AND, leads fire by the stage's go_gates
+    go = base[0] - circuit.stage.go_gates * gate
+    if go < 0:
+        raise ValueError(f"{circuit.name}: go would lead its inputs, {circuit.stage.go_gates} gates of "
+                         f"{gate:.4f} ns before a fastest arc of {base[0]:.4f} ns")
+    drives = {drive: (drive.gates * gate + (go if drive.enable == "go" else 0.0), 0.0)
+              for drive in circuit.stage.drives}
     return {"inputs": inputs, "output": base, "drives": drives, "release": grids.MODEL_RELEASE_NS}

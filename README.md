@@ -15,16 +15,18 @@ doc/template.md. The project's table of review findings is doc/design_review.rst
 |---|---|---|
 | jw_inv_1 | inverter; its fanout-3 delay is the library's unit of time, FO3 | doc/template.md |
 | jw_gasp64_e, jw_gasp64_f | 6/4 GasP stages; master clear sets pred EMPTY or FULL | doc/gasp64.md |
+| jw_gasp91_hl, jw_gasp91_lh | 9/1 GasP stages, pred HI-is-FULL or LO-is-FULL; master clear sets pred EMPTY | doc/gasp91.md |
 | jw_latch_1 | data latch, transparent while fire is HI | doc/latch.md |
 | jw_tap | well and substrate ties | doc/template.md |
 | jw_fill_1, jw_fill_2, jw_fill_4 | fill of 1, 2 and 4 sites | doc/template.md |
 
-The block jw_demo (doc/block.md) holds inverter chains and the two rings of ten 6/4 stages. The
-ring benches benches/ring_full1.sp and ring_empty1.sp run those rings on the extracted stages, and
-benches/swcap.py holds the block's routed state wires to their load (doc/gasp64.md).
+The block jw_demo (doc/block.md) holds inverter chains, the two rings of ten 6/4 stages and a ring of
+ten stages with a 9/1 pair. The ring benches benches/ring_full1.sp and ring_empty1.sp run the 6/4
+rings on the extracted stages, and benches/swcap.py holds the block's routed state wires to their
+load (doc/gasp64.md).
 
-The rest of the plan is not built yet. The 9/1 stages, the fire amplifiers, the muxes, the bus
-driver, the tie cells, the 9/1 ring and two-FIFO benches, the datasheets and the ff corner each stand
+The rest of the plan is not built yet. The fire amplifiers, the muxes, the bus driver, the tie
+cells, the 9/1 ring and two-FIFO benches, the datasheets and the ff corner each stand
 as a row of signoff/pending with its reason. That file is the one list of what is not built or not
 met. It also holds what signoff cannot do yet, such as extraction with resistance.
 
