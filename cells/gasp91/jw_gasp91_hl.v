@@ -8,42 +8,42 @@ module jw_gasp91_hl (fire, mc, pred, succ);
   inout pred;
   inout succ;
   wire pred_late, succ_late, mc_late, go;
-  assign #(0.218, 0.226) pred_late = pred;
+  assign #(0.217, 0.229) pred_late = pred;
   assign #(0.000, 0.000) succ_late = succ;
-  assign #(0.105, 0.098) mc_late = mc;
+  assign #(0.109, 0.096) mc_late = mc;
   assign go = pred_late & succ_late & ~mc_late;
 `ifdef JW_SPECIFY
   assign fire = go;
 `else
-  assign #(0.078, 0.088) fire = go;
+  assign #(0.074, 0.113) fire = go;
 `endif
   wire pred_by_go;
-  assign #(0.037, 0.000) pred_by_go = go;
+  assign #(0.027, 0.000) pred_by_go = go;
   wire pred_at_0;
   assign #0.001 pred_at_0 = pred === 1'b0;
   reg pred_by_go_done = 1'b0;
   always @(pred_by_go, pred_at_0) pred_by_go_done = pred_by_go && (pred_by_go_done || pred_at_0);
   bufif1 (pull0, highz1) (pred, 1'b0, pred_by_go && !pred_by_go_done);
   wire succ_by_fire;
-  assign #(0.125, 0.000) succ_by_fire = fire;
+  assign #(0.140, 0.000) succ_by_fire = fire;
   wire succ_at_0;
   assign #0.001 succ_at_0 = succ === 1'b0;
   reg succ_by_fire_done = 1'b0;
   always @(succ_by_fire, succ_at_0) succ_by_fire_done = succ_by_fire && (succ_by_fire_done || succ_at_0);
   bufif1 (pull0, highz1) (succ, 1'b0, succ_by_fire && !succ_by_fire_done);
   wire pred_by_mc;
-  assign #(0.042, 0.000) pred_by_mc = mc;
+  assign #(0.047, 0.000) pred_by_mc = mc;
   bufif1 (pull0, highz1) (pred, 1'b0, pred_by_mc);
   wire keep_pred = pred === 1'b1;
   bufif1 (highz0, weak1) (pred, 1'b1, keep_pred);
   wire keep_succ = succ === 1'b1;
   bufif1 (highz0, weak1) (succ, 1'b1, keep_succ);
   specify
-    (posedge pred => (fire +: pred)) = (0.296, 0.314);
-    (negedge pred => (fire +: pred)) = (0.296, 0.314);
-    (posedge succ => (fire +: succ)) = (0.078, 0.088);
-    (negedge succ => (fire +: succ)) = (0.078, 0.088);
-    (mc => fire) = (0.176, 0.194);
+    (posedge pred => (fire +: pred)) = (0.290, 0.342);
+    (negedge pred => (fire +: pred)) = (0.290, 0.342);
+    (posedge succ => (fire +: succ)) = (0.074, 0.113);
+    (negedge succ => (fire +: succ)) = (0.074, 0.113);
+    (mc => fire) = (0.170, 0.222);
   endspecify
 endmodule
 `endcelldefine
