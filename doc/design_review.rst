@@ -132,7 +132,10 @@ part is not built yet says so, with the plan step that builds it, and stands in 
      - the 9/1 wires are never simulated under the 10 fF they may carry
      - cells/gasp91, ring91 benches
      - The locked rows ring91_full1_loaded_runs and ring91_empty1_loaded_runs load each of the three
-       wires that touch the 9/1 pair in turn. Not built yet (plan step 7).
+       wires that touch the 9/1 pair in turn. The 9/1 stages were sized in trial rings on their
+       extracted layout with 10 fF on each of the three wires at tt and ss, and every trial ring kept
+       running (doc/gasp91.md, Trial rings). Their drain pairs take succ on the device nearest pred.
+       The committed ring91 benches are not built yet (plan step 7).
    * - R4
      - a lap time taken from one interval misses a twin token
      - ring benches

@@ -13,13 +13,14 @@ is one description in its own module.
 | part | module | what it holds |
 |---|---|---|
 | chains | demo/chains.py | four chains of 32 jw_inv_1 between block pins |
-| rings | demo/rings.py | the two rings of the "Six-Four GasP" handout's ringOf10: ten 6/4 stages with one jw_gasp64_f and nine jw_gasp64_e, and ten with one jw_gasp64_e and nine jw_gasp64_f; each stage's fire drives a jw_latch_1 |
+| rings | demo/rings.py | the two rings of the "Six-Four GasP" handout's ringOf10: ten 6/4 stages with one jw_gasp64_f and nine jw_gasp64_e, and ten with one jw_gasp64_e and nine jw_gasp64_f; and ring91_full1, ten stages with one jw_gasp64_f, seven jw_gasp64_e and a jw_gasp91_hl, jw_gasp91_lh pair as stages 3 and 4; each stage's fire drives a jw_latch_1 |
 
 Master clear comes in on the pin mc and is buffered by two jw_inv_1 before it reaches the twenty
-stages. Each stage's latch takes its D from the latch of the stage before. The first latch takes the
+stages of the 6/4 rings. ring91_full1 takes it from the first inverter through a jw_inv_1 of its
+own, since one jw_inv_1 would pass its max_capacitance on thirty mc pins. Each stage's latch takes its D from the latch of the stage before. The first latch takes the
 last latch's Q through a jw_inv_1, so the bit changes while the ring runs. In the ring with one full
 stage it flips once a lap. The Q of each ring's first latch leaves the block through a jw_inv_1, on
-the pins full1_data_out and empty1_data_out.
+the pins full1_data_out, empty1_data_out and ring91_full1_data_out.
 
 Each fire drives its latch alone. A fire pin may carry 5 fF, its max_capacitance in the Liberty. A
 latch's fire pin takes 2.6 fF, and the routed wire the rest. A jw_inv_1 beside the latch would take
@@ -50,23 +51,24 @@ You build the block with `make block`. The flow runs these steps.
 
 | figure | value |
 |---|---|
-| die | 142.08 x 33.6 um |
-| core | 138.24 x 26.88 um, 8 rows of 288 sites |
-| jw_inv_1 | 134 |
-| jw_gasp64_e, jw_gasp64_f | 10, 10 |
-| jw_latch_1 | 20 |
-| jw_tap | 51 |
-| jw_fill_4, jw_fill_2, jw_fill_1 | 230, 45, 40 |
-| instances | 540 |
+| die | 189.6 x 33.6 um |
+| core | 185.76 x 26.88 um, 8 rows of 387 sites |
+| jw_inv_1 | 137 |
+| jw_gasp64_e, jw_gasp64_f | 17, 11 |
+| jw_gasp91_hl, jw_gasp91_lh | 1, 1 |
+| jw_latch_1 | 30 |
+| jw_tap | 66 |
+| jw_fill_4, jw_fill_2, jw_fill_1 | 307, 69, 50 |
+| instances | 689 |
 | widest gap between taps | 35.52 um |
-| largest fire load, tt | 4.591 fF on full1_fire5, of 5 fF |
-| largest fire load, ss | 4.591 fF on full1_fire5, of 5 fF |
+| largest fire load, tt | 4.921 fF on empty1_fire2, of 5 fF |
+| largest fire load, ss | 4.921 fF on empty1_fire2, of 5 fF |
 | routed check | pass: DRC clean, LVS matches |
 
-These figures come from `make block` at commit 8cc624d, and
-`signoff run signoff/jetway.toml --only routed` passed on the same build. The largest fire load is
-the latch's 2.604 fF of pin and 1.987 fF of routed wire at tt. tests/test_flow.py sums the same two
+These figures come from `make block` on the tree of commit a1f8dcb. The routed check of `signoff
+run` passed in the clean-clone `.ci/run` of the commit after it, which changed documents only. The
+largest fire load is the latch's 2.604 fF of pin and 2.317 fF of routed wire at tt. tests/test_flow.py sums the same two
 figures from the Liberty and the SPEF and gets the printed load.
 
-The margin of 0.41 fF is thin. Placement knows nothing of the fire limit, so a change that moves a
+The margin of 0.08 fF is thin. Placement knows nothing of the fire limit, so a change that moves a
 latch further from its stage can stop the flow.
