@@ -115,7 +115,7 @@ def test_each_wire_total_holds_its_own_stages_pins(tmp_path):
     for wire, wire_ff, _, total_ff in lines:
         assert float(total_ff) == pytest.approx(stand_in_total(wire, float(wire_ff)), abs=2e-4), wire
 
-    # the pair's wire by hand: hl's succ 5 fF and lh's pred 6 fF
+    # check the pair's pins: hl's succ 5 fF and lh's pred 6 fF
     pins = {wire: ends for wire, _, ends, _ in lines}
     assert pins["ring91_full1_sw3"] == "ring91_full1_stage3/succ 5.0000, ring91_full1_stage4/pred 6.0000"
 
