@@ -129,19 +129,18 @@ GDS is built, never committed.
 
 ## Times
 
-These are the stage times that `.ci/run` printed on a clean clone of commit 72c7298, with an empty
-HOME, held to two cores by `taskset -c 0,1`. Other jobs shared those cores during the run. The whole
-run took 956 s. The limit is 60 minutes.
+These are the stage times that `.ci/run` printed on a clean clone of commit 084f54e, with an empty
+HOME, held to two cores by `taskset -c 0,1`. The whole run took 1254 s. The limit is 60 minutes.
 
 | stage | time |
 |---|---|
-| setup | 9 s |
-| tests | 536 s |
-| build | 4 s |
-| liberty | 90 s |
+| setup | 15 s |
+| tests | 794 s |
+| build | 3 s |
+| liberty | 169 s |
 | block | 6 s |
-| signoff | 310 s |
-| loops | 1 s |
+| signoff | 265 s |
+| loops | 2 s |
 
 The tests take longest in tests/test_rc.py, which runs `make rc` with its four ring runs, in
 tests/test_rings.py, which runs ring_full1 at two time steps, in tests/test_master_clear.py, and in

@@ -65,10 +65,11 @@ You build the block with `make block`. The flow runs these steps.
 | largest fire load, ss | 4.921 fF on empty1_fire2, of 5 fF |
 | routed check | pass: DRC clean, LVS matches |
 
-These figures come from `make block` on the tree of commit a1f8dcb. The routed check of `signoff
-run` passed in the clean-clone `.ci/run` of the commit after it, which changed documents only. The
-largest fire load is the latch's 2.604 fF of pin and 2.317 fF of routed wire at tt. tests/test_flow.py sums the same two
-figures from the Liberty and the SPEF and gets the printed load.
+These figures come from `make block` on the tree of commit a1f8dcb. The clean-clone `.ci/run` of
+commit 084f54e, whose changes since then are documents and a test's comment, printed the same fire
+loads, and its `signoff run` passed the routed check. The largest fire load is the latch's 2.604 fF
+of pin and 2.317 fF of routed wire at tt. tests/test_flow.py sums the same two figures from the
+Liberty and the SPEF and gets the printed load.
 
 The margin of 0.08 fF is thin. Placement knows nothing of the fire limit, so a change that moves a
 latch further from its stage can stop the flow.
