@@ -94,7 +94,7 @@ def _um(text, where):
     return round(_number(text, where) * 10 ** 6, 9)
 
 
-def _lines(path):
+def lines(path):
     """Logical lines of a netlist as (number of the first line, text), comments cut and
     continuations joined."""
     joined = []
@@ -215,7 +215,7 @@ def _join(devices, resistors, path):
 def read(path):
     """Every subcircuit of a CDL or extracted netlist, as Cells."""
     cells, current = [], None
-    for number, text in _lines(path):
+    for number, text in lines(path):
         where = f"{path}:{number}"
         words = text.split()
         head = words[0].lower()

@@ -6,6 +6,7 @@ import pathlib
 import re
 import sys
 
+from jetway import loops
 from jetway.char import grids
 
 RAILS = ("VDD", "VSS")
@@ -15,7 +16,6 @@ BODY = 3
 MAGIC_PIECE = re.compile(r"(.+)\.([tn]\d+)")
 
 # inline comments as ngspice reads them: `;` or `//` anywhere, `$` after a blank or a comma
-COMMENT = re.compile(r";|//|(?:^|[\s,])\$")
 
 SCALE = {"": 0, "t": 12, "g": 9, "meg": 6, "k": 3, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15}
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
@@ -65,24 +65,13 @@ def number(text, where):
 
 
 def _lines(path):
-    """Logical lines as (number of the first line, text), comments cut and continuations joined."""
+    """Logical lines as (number of the first line, text), read as the loop check reads them."""
     try:
-        raw = pathlib.Path(path).read_text()
+        return loops.lines(path)
     except (OSError, UnicodeDecodeError) as error:
         raise RcError(f"{path}: cannot read it: {error}") from None
-    joined = []
-    for line, text in enumerate(raw.splitlines(), 1):
-        text = text.strip()
-        if text.startswith("*"):
-            continue
-        text = COMMENT.split(text, maxsplit=1)[0].strip()
-        if text.startswith("+"):
-            if not joined:
-                raise RcError(f"{path}:{line}: continuation line with nothing before it")
-            joined[-1] = (joined[-1][0], joined[-1][1] + " " + text[1:].strip())
-        elif text:
-            joined.append((line, text))
-    return joined
+    except loops.LoopError as error:
+        raise RcError(str(error)) from None
 
 
 def _device(words, where):
