@@ -268,11 +268,11 @@ def test_committed_bench_is_the_generated_deck(ring):
     assert text == rings.deck(ring), f"{path.name} is stale: run python -m demo.rings benches"
 
 
-def test_generator_writes_both_decks(tmp_path):
+def test_generator_writes_both_six_four_decks(tmp_path):
     run = subprocess.run([sys.executable, "-m", "demo.rings", str(tmp_path)], cwd=ROOT, capture_output=True, text=True)
     print(run.stdout + run.stderr)
     assert run.returncode == 0
-    assert sorted(path.name for path in tmp_path.iterdir()) == [f"ring_{ring}.sp" for ring in sorted(rings.RINGS)]
+    assert sorted(path.name for path in tmp_path.glob("ring_*.sp")) == [f"ring_{ring}.sp" for ring in sorted(rings.RINGS)]
     for ring in rings.RINGS:
         assert (tmp_path / f"ring_{ring}.sp").read_text() == rings.deck(ring)
 

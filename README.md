@@ -23,10 +23,11 @@ doc/template.md. The project's table of review findings is doc/design_review.rst
 The block jw_demo (doc/block.md) holds inverter chains, the two rings of ten 6/4 stages and a ring of
 ten stages with a 9/1 pair. The ring benches benches/ring_full1.sp and ring_empty1.sp run the 6/4
 rings on the extracted stages, and benches/swcap.py holds the block's routed state wires to their
-load (doc/gasp64.md).
+load (doc/gasp64.md). benches/ring91_full1.sp runs the ring with the 9/1 pair, and
+benches/ring91_empty1.sp the same ring with one bubble (doc/gasp91.md).
 
 The rest of the plan is not built yet. The fire amplifiers, the muxes, the bus driver, the tie
-cells, the 9/1 ring and two-FIFO benches, the datasheets and the ff corner each stand
+cells, the two-FIFO bench, the datasheets and the ff corner each stand
 as a row of signoff/pending with its reason. That file is the one list of what is not built or not
 met. It also holds what signoff cannot do yet, such as extraction with resistance.
 
