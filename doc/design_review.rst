@@ -20,8 +20,8 @@ part is not built yet says so, with the plan step that builds it, and stands in 
      - a fault rebuilds the whole library
      - Makefile, [[fault]] builds
      - The Makefile has one target a view a cell (gds-CELL, cdl-CELL, lef-CELL, v-CELL). The fault
-       gasp64_pred_loop_short builds with `make cdl-jw_gasp64_e` alone, and `signoff run` passes
-       faults with it. The 9/1 fault comes with the 9/1 stages (plan step 7).
+       gasp64_pred_loop_short builds with `make cdl-jw_gasp64_e` alone, and gasp91_drain_open with
+       `make gds-jw_gasp91_hl cdl-jw_gasp91_hl`. `signoff run` passes faults with both.
    * - B2
      - characterisation eats CI
      - jetway/char
@@ -58,7 +58,9 @@ part is not built yet says so, with the plan step that builds it, and stands in 
    * - L3
      - the drain-pair fault is not sure to stall the ring
      - benches/ring91_empty1.sp, [[fault]]
-     - Not built yet (plan step 7).
+     - The fault gasp91_drain_open cuts jw_gasp91_hl's drain pair from VSS in its circuit and its
+       layout. Its [[fault]] entry fails on spec:ring91_empty1_runs, and `signoff run` on commit
+       e45c165 caught it with 0 laps at tt and at ss. `.ci/run` runs it in its `signoff run`.
    * - L4
      - the twoFIFOs bus is driven from both sides
      - demo/twofifo.py
@@ -89,7 +91,9 @@ part is not built yet says so, with the plan step that builds it, and stands in 
    * - O4
      - the drain-pair fault voids the ring91 bench
      - benches, may_fail
-     - Not built yet (plan step 7).
+     - The ring91 benches read their latencies and widths inside `if laps > 1`, so a stalled ring
+       prints fo3_ps, laps = 0 and clear_fires, and no measure fails. Under the drain-pair fault the
+       run is judged, not voided: row ring91_empty1_runs fails with 0 laps.
    * - O5
      - the twoFIFOs does not use every row cell
      - demo/twofifo.py
@@ -115,7 +119,9 @@ part is not built yet says so, with the plan step that builds it, and stands in 
        bubble lost at start-up goes unseen.
      - ring91_empty1 bench
      - The bench ties both 9/1 mc pins LO, holds their pred wires FULL until just before mc falls, and
-       takes a jw_gasp64_e as the one empty stage. Not built yet (plan step 7).
+       takes a jw_gasp64_e as the one empty stage. Each state wire starts opposite to its clear or
+       its hold, so a switch that does not hold leaves a wrong count. In `signoff run` on commit
+       e45c165 the ring keeps running at tt and ss, and row ring91_empty1_runs passes.
    * - R1
      - swcap cannot run as a command bench on the block
      - swcap
@@ -126,16 +132,16 @@ part is not built yet says so, with the plan step that builds it, and stands in 
    * - R2
      - jw_gasp91_lh fires through the clear if the empty 6/4 stage follows it
      - ring91 deck generator
-     - The generator refuses that placement, and row ring91_empty1_clear_quiet holds the 9/1 fire
-       pulses during clear to 0. Not built yet (plan step 7).
+     - The generator refuses that placement, tested in tests/test_rings91.py, and also a one-bubble
+       ring that has no switches. Row ring91_empty1_clear_quiet holds the 9/1 fire pulses during
+       clear to 0, and it passes at tt and ss in `signoff run` on commit e45c165.
    * - R3
      - the 9/1 wires are never simulated under the 10 fF they may carry
      - cells/gasp91, ring91 benches
      - The locked rows ring91_full1_loaded_runs and ring91_empty1_loaded_runs load each of the three
-       wires that touch the 9/1 pair in turn. The 9/1 stages were sized in trial rings on their
-       extracted layout with 10 fF on each of the three wires at tt and ss, and every trial ring kept
-       running (doc/gasp91.md, Trial rings). Their drain pairs take succ on the device nearest pred.
-       The committed ring91 benches are not built yet (plan step 7).
+       wires that touch the 9/1 pair in turn, at tt and ss. In `signoff run` on commit e45c165 both
+       rings keep running with 6 laps or more on every wire (doc/gasp91.md, Results). Their drain
+       pairs take succ on the device nearest pred.
    * - R4
      - a lap time taken from one interval misses a twin token
      - ring benches

@@ -161,39 +161,99 @@ and would otherwise end the pulse before fire rises. So an SDF can make a 9/1 st
 than the typical Liberty, but not faster. tests/test_models.py runs the ring with the 9/1 pair in
 both modes and finds its one token passing every stage in turn.
 
-## Trial rings
+## The ring benches
 
-The sizes were tried in rings of ten stages on the extracted cells, with `signoff sim` of trial
-decks that are not committed. The committed ring91 benches come with the next step of the plan. Each
-ring is jw_demo's ring91_full1, or a ring of nine tokens and one bubble whose 9/1 mc pins are tied LO
-and whose 9/1 pred wires are held FULL by switches that open just before master clear ends. Wire 1
-runs into hl, wire 2 between hl and lh, and wire 3 out of lh. Figures are in FO3 of the deck's own
-chain.
+Two benches run the 9/1 pair in a ring of ten stages on the extracted cells. Each ring drives a
+jw_latch_1 from every fire, and each measures its own FO3, so every figure is in FO3 of its own run.
 
-| corner | load | hl forward | lh forward | hl fire | lh fire | hl reverse | lh reverse |
-|---|---|---|---|---|---|---|---|
-| tt | none | 8.03 | 7.79 | 4.31 | 4.06 | 1.14 | 1.36 |
-| tt | 10 fF on wire 1 | 8.48 | 7.79 | 4.35 | 4.06 | 1.66 | 1.37 |
-| tt | 10 fF on wire 2 | 8.30 | 7.96 | 4.65 | 4.06 | 1.34 | 1.93 |
-| tt | 10 fF on wire 3 | 8.03 | 8.08 | 4.31 | 4.54 | 1.17 | 1.57 |
-| ss | none | 8.33 | 8.07 | 4.50 | 4.22 | 1.17 | 1.39 |
-| ss | 10 fF on wire 1 | 8.83 | 8.08 | 4.53 | 4.22 | 1.71 | 1.39 |
-| ss | 10 fF on wire 2 | 8.62 | 8.25 | 4.87 | 4.21 | 1.38 | 1.95 |
-| ss | 10 fF on wire 3 | 8.34 | 8.36 | 4.50 | 4.70 | 1.19 | 1.62 |
+| bench | ring | what it measures |
+|---|---|---|
+| benches/ring91_full1.sp | jw_demo's ring91_full1: one jw_gasp64_f, seven jw_gasp64_e, the pair at stages 3 and 4 | each form's forward latency, fire width and gate delays |
+| benches/ring91_empty1.sp | the same ring with nine tokens and one bubble: one jw_gasp64_e at stage 0, the rest jw_gasp64_f | each form's reverse latency, and clear_fires |
 
-Every ring kept running: 6 laps of the full ring at tt and 4 at ss, and 10 or 11 laps of the empty
-ring at tt and 6 at ss. Unloaded, every figure lies inside the specification's bounds: forward 7.2
-to 10.8, fire pulse 4 to 6 and reverse 0.5 to 1.5 FO3. lh's fire pulse of 4.06 FO3 at tt has the
-least margin. The rows bound the reverse step unloaded only. With 10 fF on a wire the reverse step
-grows past 1.5 FO3 in three places: hl with the load on its pred, and lh with the load on either of
-its wires.
+demo/rings.py writes both from the ring's description, with the readers of the 6/4 ring benches.
+`make benches` writes them again. laps counts the pulses of stage 5 in the second half of the run.
+The runs are 72 ns and 42 ns long, so each ring makes at least 6 laps there at ss with 10 fF on any
+wire. A stage's latency is taken at its own state wires in its first firing of the second half. Its
+forward latency runs from pred turning FULL to succ turning FULL, and its reverse latency from succ
+turning EMPTY to pred turning EMPTY, each at the wire's 50% crossing in its own sense.
 
-The first sizing gave hl a fire pulse of 3.87 FO3 at tt. Both of its loops end the pulse through
-the NAND's pmos and I6's nmos, so narrowing those two widened the pulse without slowing the forward
-path. Narrowing the inverters I1, I2, I7 and I8 instead widened it by less than 0.2 FO3. Putting
-succ on the drain device nearest pred cut the reverse step by a fifth in schematic trials. Widening
-lh's drain pair by half cut it by less than a tenth more, too little for its area, so the pair stays
-at 2.4 um.
+Master clear cannot set the ring with one bubble, since it empties both 9/1 pred wires. So in
+ring91_empty1 both 9/1 mc pins are tied LO, and a switch holds each 9/1 pred wire FULL until
+0.9 ns. The ring's mc falls at 1 ns. clear_fires counts the 9/1 fire pulses while the ring's mc is
+HI. The empty stage is a jw_gasp64_e, and its pred must be a wire between two 6/4 stages. After lh
+its clear would hold lh's succ EMPTY while lh's pred is held FULL, so lh would fire against the clear
+devices. The generator refuses that place.
 
-These figures come from `signoff sim` of the trial decks on the tree of commit a1f8dcb.
+Both benches take csw, a capacitor on one wire, and csw_wire, which names the wire.
 
+| csw_wire | wire |
+|---|---|
+| 1 | into hl, from stage 2 |
+| 2 | between hl and lh |
+| 3 | out of lh, to stage 5 |
+
+## Results
+
+These figures come from `signoff run signoff/jetway.toml` on the tree of commit e45c165. All the
+gasp91 and ring91 rows of the specification pass at tt and ss. The rows bound forward latency to 7.2
+to 10.8 FO3, the fire pulse to 4 to 6 FO3 and the reverse step to 0.5 to 1.5 FO3, unloaded. With
+10 fF on each wire in turn, the rows ask for 3 laps or more.
+
+| corner | load | hl forward | lh forward | hl fire | lh fire | hl reverse | lh reverse | laps full | laps empty |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | none | 8.03 | 7.79 | 4.32 | 4.06 | 1.14 | 1.36 | 11 | 11 |
+| tt | 10 fF on wire 1 | 8.48 | 7.79 | 4.35 | 4.06 | 1.66 | 1.37 | 10 | 11 |
+| tt | 10 fF on wire 2 | 8.30 | 7.96 | 4.65 | 4.06 | 1.34 | 1.93 | 11 | 10 |
+| tt | 10 fF on wire 3 | 8.03 | 8.08 | 4.31 | 4.54 | 1.17 | 1.57 | 11 | 11 |
+| ss | none | 8.33 | 8.07 | 4.50 | 4.22 | 1.17 | 1.39 | 7 | 7 |
+| ss | 10 fF on wire 1 | 8.83 | 8.08 | 4.53 | 4.22 | 1.71 | 1.39 | 6 | 7 |
+| ss | 10 fF on wire 2 | 8.62 | 8.25 | 4.87 | 4.21 | 1.38 | 1.95 | 6 | 7 |
+| ss | 10 fF on wire 3 | 8.34 | 8.36 | 4.50 | 4.70 | 1.19 | 1.62 | 6 | 7 |
+
+Forward figures and fire widths are from ring91_full1, reverse figures from ring91_empty1. clear_fires
+is 0 in every run. FO3 is 51.49 ps at tt and 81.40 ps at ss. lh's fire pulse of 4.06 FO3 at tt has
+the least margin. No row bounds the reverse step under load, and it grows past 1.5 FO3 in three
+places: hl with 10 fF on its pred, and lh with 10 fF on either of its wires. Every ring keeps running.
+
+## Gate delays
+
+Each gate's 50% delay in ps, once around both loops in one firing of ring91_full1: the pred loop
+from the drain and the succ loop from the AND. D and AND are timed from pred_4, the last of their
+inputs to arrive.
+
+| gate | hl tt | hl ss | lh tt | lh ss |
+|---|---|---|---|---|
+| D | 63.8 | 105.6 | 76.8 | 125.8 |
+| I1 | 60.8 | 98.5 | 58.3 | 97.3 |
+| I2 | 42.5 | 71.2 | 43.8 | 71.8 |
+| I3 | 39.2 | 63.6 | 39.2 | 64.7 |
+| G4 | 66.3 | 109.2 | 78.2 | 123.5 |
+| AND | 54.6 | 90.4 | 55.7 | 93.4 |
+| I6 | 35.4 | 57.0 | 49.2 | 80.3 |
+| I7 | 38.3 | 63.1 | 38.1 | 62.0 |
+| I8 | 28.8 | 47.6 | 31.9 | 52.9 |
+| F | 38.7 | 63.8 | 37.3 | 60.6 |
+| spread | 80% | 80% | 91% | 88% |
+
+The spread is (max - min) / mean. The stretch row's 25% is missed, as in the 6/4 stage. G4 and D are
+the slowest gates. G4 is a two-input gate with mc on its second input, and D drives the whole state
+wire through two devices in series.
+
+## How the sizes were chosen
+
+The sizes were first tried in the same rings with `signoff sim`. The first sizing gave hl a fire
+pulse of 3.87 FO3 at tt. Both of its loops end the pulse through the NAND's pmos and I6's nmos, so
+narrowing those two widened the pulse without slowing the forward path. Narrowing the inverters I1,
+I2, I7 and I8 instead widened it by less than 0.2 FO3. Putting succ on the drain device nearest pred
+cut the reverse step by a fifth in schematic trials. Widening lh's drain pair by half cut it by less
+than a tenth more, too little for its area, so the pair stays at 2.4 um.
+
+## The drain-pair fault
+
+tests/faults/gasp91_drain_open.patch cuts the source of jw_gasp91_hl's drain pair from VSS, in its
+circuit and its layout. The stage then fills succ but never drains pred. In ring91_empty1 the bubble
+reaches hl, hl fills its succ, and the ring gains a token and stalls. `signoff run` applies the patch
+to a copy, builds with `make gds-jw_gasp91_hl cdl-jw_gasp91_hl`, and simulates row
+ring91_empty1_runs. In the run on commit e45c165 it printed 0 laps at tt and at ss, so the fault was
+caught.
