@@ -6,13 +6,13 @@ import sys
 
 from cells.fill.circuit import CELLS as FILLS
 from cells.tap.circuit import CELLS as TAPS
-from demo import chains, rings
+from demo import chains, rings, twofifo
 from jetway import build, rules as r
 from jetway.template import T
 
 GENERATOR = "demo/block.py"
 DESIGN = "jw_demo"
-PARTS = (chains, rings)
+PARTS = (chains, rings, twofifo)
 
 # the floorplan, in rows and sites
 ROWS = 8

@@ -64,7 +64,10 @@ part is not built yet says so, with the plan step that builds it, and stands in 
    * - L4
      - the twoFIFOs bus is driven from both sides
      - demo/twofifo.py
-     - Not built yet (plan step 9).
+     - Two jw_tbuf_2 drive the bus. One takes the select on EN, the other the select through
+       jw_inv_1, and jw_tiehi holds the select. tests/test_twofifo.py settles the datapath's logic and
+       finds exactly one driver enabled, and no other net with two drivers. The control of the two
+       FIFOs is not built yet (plan step 9).
    * - L5
      - the keeper test flips at its own limit
      - jetway/template.py, jetway/loops.py
@@ -97,7 +100,10 @@ part is not built yet says so, with the plan step that builds it, and stands in 
    * - O5
      - the twoFIFOs does not use every row cell
      - demo/twofifo.py
-     - Not built yet (plan step 9).
+     - demo/twofifo.py names each place of the datapath cells: the fire amplifiers on fire[2] and
+       fire[3], jw_mux2_1 in the first XOR rank, jw_mux2_2 in the second, jw_tielo on d[1], jw_tiehi
+       on the bus select. tests/test_twofifo.py finds every cell of the library in jw_demo, taps and
+       fill from the flow.
    * - C1
      - Unequal state-wire loads lose or duplicate a word. A stage whose fill device P cannot move a
        long succ wire past half supply within the fire pulse loses the word to its keeper, and with

@@ -8,7 +8,7 @@ from . import abstract, circuit
 from .char import grids, specify
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-FAMILIES = ["inv", "tap", "fill", "gasp64", "gasp91", "latch"]
+FAMILIES = ["inv", "tap", "fill", "gasp64", "gasp91", "latch", "fireamp", "mux2", "tbuf", "tie"]
 OUT = {"gds": "build/gds/{cell}.gds", "cdl": "build/cdl/{cell}.cdl", "lef": "build/lef/{cell}.lef",
        "v": "build/verilog/{cell}.v"}
 

@@ -55,6 +55,7 @@ class Circuit:
     devices: tuple = ()
     function: dict = dataclasses.field(default_factory=dict)   # output: Verilog expression
     latch: dict = None        # a level-sensitive latch: enable, data and output pins, and its inner nodes' sense
+    three_state: dict = None  # output: the Verilog expression under which it floats
     stage: Stage = None       # a GasP stage: the drives and keepers of its Verilog model
     sites: int = 1
     what: str = ""
@@ -146,6 +147,12 @@ def _stage_model(c, delays):
     return lines
 
 
+def _inverse(expression):
+    """The Verilog expression that is HI where expression is LO: ~EN gives EN."""
+    plain = re.fullmatch(r"\s*~\s*([A-Za-z_][A-Za-z0-9_]*)\s*", expression)
+    return plain.group(1) if plain else f"!({expression})"
+
+
 def verilog(c, generator, specify=None, delays=None):
     """A Verilog model: ports, the function as continuous assignments, and a specify block whose
     values come from Liberty once the characteriser writes it (specify: list of lines). A stage's
@@ -165,7 +172,11 @@ def verilog(c, generator, specify=None, delays=None):
         raise ValueError(f"{c.name}: a stage's model needs its delays from Liberty")
     else:
         for out, expr in c.function.items():
-            lines.append(f"  assign {out} = {expr};")
+            floats = (c.three_state or {}).get(out)
+            if floats:
+                lines.append(f"  bufif1 ({out}, {expr}, {_inverse(floats)});")
+            else:
+                lines.append(f"  assign {out} = {expr};")
     if c.latch:
         # a timing check that fails leaves the latch unknown, as the kit's models do
         lines += ["  reg state;",

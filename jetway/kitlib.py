@@ -11,6 +11,7 @@ AGREEMENT = 25 / 100
 SLEW = "input_net_transition"
 LOAD = "total_output_net_capacitance"
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+THREE_STATE_TYPES = ("three_state_enable", "three_state_disable")
 THRESHOLDS = ("input_threshold_pct_rise", "input_threshold_pct_fall",
               "output_threshold_pct_rise", "output_threshold_pct_fall",
               "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
@@ -229,10 +230,19 @@ class Cell:
         where = self._where(f"pin {pin}")
         return _number(self.pin(pin).attribute(name, where), where) * self.capacitance_unit
 
-    def arc(self, related, output):
-        where = self._where(f"pin {output}", f"arc from {related}")
-        arcs = [timing for timing in self.pin(output).subgroups("timing")
-                if timing.attributes.get("related_pin") == [related]]
+    def arc(self, related, output, timing_type=None):
+        """The one timing group from related to output of the timing_type; by default the one that
+        is no three-state enable or disable."""
+        where = self._where(f"pin {output}", f"arc from {related}" + (f", {timing_type}" if timing_type else ""))
+        arcs = []
+        for timing in self.pin(output).subgroups("timing"):
+            kind = timing.attributes.get("timing_type", ["combinational"])
+            if len(kind) != 1:
+                raise LibertyError(f"{where}: timing group at line {timing.line} has timing_type {kind}")
+            if timing.attributes.get("related_pin") != [related]:
+                continue
+            if kind[0] == timing_type or (timing_type is None and kind[0] not in THREE_STATE_TYPES):
+                arcs.append(timing)
         if len(arcs) != 1:
             raise LibertyError(f"{where}: {len(arcs)} timing groups")
         return arcs[0], where
@@ -265,11 +275,12 @@ class Cell:
             raise LibertyError(f"{where}: no constraint values")
         return [value * self.time for value in values]
 
-    def table(self, related, output, kind):
-        """One table (cell_rise, cell_fall, rise_transition, fall_transition) as a Table in seconds."""
+    def table(self, related, output, kind, timing_type=None):
+        """One table (cell_rise, cell_fall, rise_transition, fall_transition) as a Table in seconds,
+        of the arc that timing_type picks as arc() does."""
         if kind not in TABLES:
             raise LibertyError(f"{kind} is none of {', '.join(TABLES)}")
-        arc, where = self.arc(related, output)
+        arc, where = self.arc(related, output, timing_type)
         groups = arc.subgroups(kind)
         where = f"{where}, {kind}"
         if len(groups) != 1:

@@ -284,6 +284,21 @@ LATCH_WIDTH = {
     "IE": (r.Act_a, 0.22),
 }
 
+# device widths of the datapath cells in um, (N, P) for an inverter. A mux's and a bus driver's
+# stacked devices each take the width given; the output devices of drives 2 and 4 match the kit's
+# sg13g2_buf_2 and sg13g2_buf_4, so that the comparison beside the kit is at equal drive
+FIREAMP_WIDTH = {
+    "jw_fireamp_2": {"I1": (0.64, 1.00), "I2": (1.48, 2.24)},
+    "jw_fireamp_4": {"I1": (0.74, 1.68), "I2": (2.96, 4.48)},
+}
+MUX2_WIDTH = {
+    "jw_mux2_1": {"IS": (0.42, 0.64), "M": (0.74, 1.00), "IX": (r.KIT_INV_1_WN, r.KIT_INV_1_WP)},
+    "jw_mux2_2": {"IS": (0.42, 0.64), "M": (0.74, 1.00), "IX": (2 * r.KIT_INV_1_WN, 2 * r.KIT_INV_1_WP)},
+}
+TBUF_WIDTH = {"IA": (0.64, 1.00), "IE": (0.42, 0.64), "Z": (1.48, 2.24)}
+# a tie's devices: the diode that starts it, the keeper that finishes it and the output device
+TIE_WIDTH = {"diode": r.Act_a, "keeper": 0.30, "output": 0.74}
+
 # gates the loop check must count in each kind of stage, keyed by its cells' common prefix: forward
 # pred to succ, reverse succ to pred, and the shortest loop through each state wire
 LOOP_COUNTS = {

@@ -20,8 +20,6 @@ CHAIN_LENGTH = 5
 CORNERS = ("tt", "ss")
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
 KIT_LIBERTY = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib", "ss": "sg13g2_stdcell_slow_1p08V_125C.lib"}
-ONE_CLASS = ("ABC's read_lib refuses a library of fewer than three cell classes, and jw_inv_1 is the only "
-             "combinational cell of the Liberty for synthesis")
 
 
 def full(corner):
@@ -85,12 +83,9 @@ def inverters(liberty):
 
 
 @pytest.mark.yosys
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=ONE_CLASS)
 @pytest.mark.parametrize("corner", CORNERS)
 def test_synthesis_liberty_alone_maps_the_chain_to_jw_inv_1(tmp_path, corner):
     status, text, cells = yosys(tmp_path, [synth(corner)])
-    if status != 0 and "Library with only 1 cell classes cannot be used" not in text:
-        pytest.fail(f"abc failed for another reason than the listed one: {text[-2000:]}")
     assert status == 0, text[-2000:]
     assert cells == {"jw_inv_1": CHAIN_LENGTH}
 

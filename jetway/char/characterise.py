@@ -30,6 +30,7 @@ class Pin:
     fall_pf: float = 0.0
     function: str = ""
     max_capacitance_pf: float = 0.0
+    three_state: str = ""     # Liberty's condition under which the output floats
 
 
 @dataclasses.dataclass
@@ -86,13 +87,61 @@ def point_figures(values, k, point, vdd, sense, deck):
     return figures
 
 
+def three_state_figures(values, k, point, vdd, level, deck):
+    """The enable's delay, slew and energy and the disable's delay at one point of a three-state
+    deck, each by the output edge that names its Liberty table: the enable's by the level reached,
+    the disable's rise from LO to Z and fall from HI to Z."""
+    target = 1 if level else 0
+    for name, when in ((f"v1_{k}", "after the enable"), (f"u2_{k}", "before the disable")):
+        settled = values[name] / vdd
+        if abs(settled - target) > grids.SETTLED:
+            raise CharacterisationError(f"{deck}: point {k}: the output is at {settled:.3f} of the swing {when}, "
+                                        f"not driven to {level}")
+    enable_edge = "rise" if level else "fall"
+    disable_edge = "fall" if level else "rise"
+    delay, slew = values[f"d1_{k}"] / decks.NS, values[f"s1_{k}"] / decks.NS
+    disable = values[f"d2_{k}"] / decks.NS
+    if delay <= 0 or slew <= 0 or disable <= 0:
+        raise CharacterisationError(f"{deck}: point {k}: enable delay {delay} ns, slew {slew} ns and disable time "
+                                    f"{disable} ns must be positive")
+    enable = {enable_edge: {"delay": delay, "slew": slew, "energy": energy(values, 1, k, point, vdd, enable_edge)}}
+    return enable, {disable_edge: {"delay": disable}}
+
+
 def _cell_name_pins(circuit):
     pins = [Pin(name, "input") for name in circuit.inputs]
     pins += [Pin(name, "inout") for name in circuit.inouts]
     for name in circuit.outputs:
         function = "IQ" if circuit.latch and circuit.latch["output"] == name else logic.liberty(circuit.function[name])
-        pins.append(Pin(name, "output", function=function))
+        floats = (circuit.three_state or {}).get(name)
+        pins.append(Pin(name, "output", function=function, three_state=logic.liberty(floats) if floats else ""))
     return pins
+
+
+def timed_outputs(circuit):
+    """The outputs with arcs: those whose function has a name, and three-state outputs; a tie's has neither."""
+    three_state = circuit.three_state or {}
+    if circuit.latch:
+        return [circuit.latch["output"]]
+    return [output for output in circuit.outputs
+            if logic.variables(circuit.function[output]) or output in three_state]
+
+
+def driving_states(circuit, output):
+    """The states of the output's three_state names under which it is driven; [{}] for an output
+    that never floats. A name in both its function and its three_state, or an output that always
+    floats, raises."""
+    floats = (circuit.three_state or {}).get(output)
+    if not floats:
+        return [{}]
+    names = logic.variables(floats)
+    shared = [name for name in names if name in logic.variables(circuit.function[output])]
+    if shared:
+        raise CharacterisationError(f"{circuit.name} {output}: {', '.join(shared)} in both its function and three_state")
+    found = [state for state in logic.states(names) if not logic.evaluate(floats, state)]
+    if not found:
+        raise CharacterisationError(f"{circuit.name} {output}: three_state {floats!r} floats it in every state")
+    return found
 
 
 class Library:
@@ -122,20 +171,44 @@ class Library:
         netlist = self.netlists[cell]
         ports = sim.subcircuit_ports(netlist, cell)
         signals = list(circuit.inputs) + list(circuit.inouts)
-        for output, expression in circuit.function.items():
+        three_state = circuit.three_state or {}
+        for output in timed_outputs(circuit):
+            expression = circuit.function[output]
             loads = grids.loads(cell, output)
             for load in loads:
                 grids.refuse_load(cell, output, load)
-            points = [decks.Point(slew, load) for slew in grids.SLEWS_NS for load in loads]
+            settle = grids.settle_ns_per_pf(cell, output)
+            points = [decks.Point(slew, load, settle_ns_per_pf=settle) for slew in grids.SLEWS_NS for load in loads]
+            driving = driving_states(circuit, output)
             for related in logic.variables(expression):
                 sense = logic.sense(expression, related)
-                for n, side in enumerate(logic.side_states(expression, related)):
-                    text, names = decks.arc(cell, ports, netlist, self.corner, related, output, side, sense, points)
-                    deck = self._deck(cell, f"arc_{related}_{output}_{n}", text)
-                    jobs.append(("arc", (output, related, sense, side, points), deck, names))
+                n = 0
+                for side in logic.side_states(expression, related):
+                    local = logic.sense_under(expression, related, side)
+                    for enabled in driving:
+                        state = {**side, **enabled}
+                        text, names = decks.arc(cell, ports, netlist, self.corner, related, output, state, local, points)
+                        deck = self._deck(cell, f"arc_{related}_{output}_{n}", text)
+                        jobs.append(("arc", (output, related, sense, local, state, points), deck, names))
+                        n += 1
+
+            # each enable pin's two edges at each level of the data
+            floats = three_state.get(output)
+            for related in logic.variables(floats) if floats else []:
+                sense = logic.sense(floats, related)
+                n = 0
+                for side in logic.side_states(floats, related):
+                    for data in logic.states(logic.variables(expression)):
+                        level = logic.evaluate(expression, data)
+                        state = {**side, **data}
+                        text, names = decks.three_state(cell, ports, netlist, self.corner, related, output, state,
+                                                        level, sense, points)
+                        deck = self._deck(cell, f"three_state_{related}_{output}_{n}", text)
+                        jobs.append(("three_state", (output, related, sense, level, state, points), deck, names))
+                        n += 1
 
         # pin capacitance with the cell's drivers off
-        output_loads = {output: grids.loads(cell, output)[1] for output in circuit.outputs}
+        output_loads = {output: grids.loads(cell, output)[1] for output in timed_outputs(circuit)}
         for pin in signals:
             side = {}
             for expression in circuit.function.values():
@@ -147,6 +220,17 @@ class Library:
             point = decks.Point(grids.CAPACITANCE_SLEW_NS, min(output_loads.values()))
             text, names = decks.capacitance(cell, ports, netlist, self.corner, pin, side, output_loads, point)
             jobs.append(("capacitance", (pin, point), self._deck(cell, f"capacitance_{pin}", text), names))
+
+        # a three-state output's capacitance while it floats, the fewest names HI
+        for output, floats in three_state.items():
+            enables = logic.variables(floats)
+            side = min((state for state in logic.states(enables) if logic.evaluate(floats, state)),
+                       key=lambda state: sum(state.values()))
+            side.update({name: 0 for name in signals if name not in side})
+            others = {name: load for name, load in output_loads.items() if name != output}
+            point = decks.Point(grids.CAPACITANCE_SLEW_NS, output_loads[output])
+            text, names = decks.capacitance(cell, ports, netlist, self.corner, output, side, others, point)
+            jobs.append(("capacitance", (output, point), self._deck(cell, f"capacitance_{output}", text), names))
 
         # supply current in every state at rest
         states = logic.states(signals)
@@ -165,12 +249,12 @@ class Library:
         jobs = []
         points = [decks.Point(slew, load) for slew in grids.SLEWS_NS for load in loads]
         text, names = decks.arc(cell, ports, netlist, self.corner, data, output, {enable: 1}, "positive_unate", points)
-        jobs.append(("arc", (output, data, "positive_unate", {enable: 1}, points),
+        jobs.append(("arc", (output, data, "positive_unate", "positive_unate", {enable: 1}, points),
                      self._deck(cell, f"arc_{data}_{output}_0", text), names))
         lead = 2 * grids.LATCH_STEP_NS
         points = [decks.Point(slew, load, lead) for slew in grids.SLEWS_NS for load in loads]
         text, names = latch.enable_arc(cell, ports, netlist, self.corner, circuit.latch, points)
-        jobs.append(("arc", (output, enable, "non_unate", {}, points),
+        jobs.append(("arc", (output, enable, "non_unate", "non_unate", {}, points),
                      self._deck(cell, f"arc_{enable}_{output}_0", text), names))
 
         # data with the latch closed, the enable with the data LO
@@ -204,15 +288,24 @@ class Library:
         circuit = self.circuits[cell]
         vdd = self.corner["vdd"]
         pins = {pin.name: pin for pin in _cell_name_pins(circuit)}
-        for output in circuit.outputs:
+        for output in timed_outputs(circuit):
             pins[output].max_capacitance_pf = grids.max_capacitance(cell, output)
         arcs = {}
         leakage = []
         for (kind, meta, deck, names), values in zip(jobs, results):
             if kind == "arc":
-                output, related, sense, side, points = meta
-                figures = [point_figures(values, k, point, vdd, sense, deck) for k, point in enumerate(points)]
-                arcs.setdefault((related, output), []).append((side, sense, points, figures))
+                output, related, sense, local, side, points = meta
+                figures = [point_figures(values, k, point, vdd, local, deck) for k, point in enumerate(points)]
+                arcs.setdefault((related, output, "combinational", sense), []).append((side, points, figures))
+            elif kind == "three_state":
+                output, related, sense, level, side, points = meta
+                enable, disable = decks.enable_edges(sense)
+                found = [three_state_figures(values, k, point, vdd, level, deck) for k, point in enumerate(points)]
+                for n, (timing_type, edge) in enumerate((("three_state_enable", enable),
+                                                         ("three_state_disable", disable))):
+                    unate = "positive_unate" if edge == "rise" else "negative_unate"
+                    arcs.setdefault((related, output, timing_type, unate), []).append(
+                        (side, points, [figures[n] for figures in found]))
             elif kind == "capacitance":
                 pin, point = meta
                 rise = -values["q1"] / vdd / decks.PF
@@ -253,22 +346,29 @@ class Library:
         return found
 
     def _tables(self, arcs):
+        """Arcs from their candidates, (side, points, figures by point), the slowest candidate at
+        each point and output edge; an edge that no candidate has raises."""
         found = []
-        for (related, output), candidates in arcs.items():
-            side, sense, points, _ = candidates[0]
+        for (related, output, timing_type, sense), candidates in arcs.items():
+            side, points, _ = candidates[0]
             slews = sorted({point.slew_ns for point in points})
             loads = sorted({point.load_pf for point in points})
-            arc = Arc(related, output, sense, side if len(candidates) == 1 else {}, tuple(slews), tuple(loads))
+            arc = Arc(related, output, sense, side if len(candidates) == 1 else {}, tuple(slews), tuple(loads),
+                      timing_type)
             kinds = {"cell_{}": "delay", "{}_transition": "slew", "{}_power": "energy"}
-            for pattern in kinds:
-                for edge in ("rise", "fall"):
-                    arc.tables[pattern.format(edge)] = [[0.0] * len(loads) for _ in slews]
             for k, point in enumerate(points):
                 i, j = slews.index(point.slew_ns), loads.index(point.load_pf)
                 for edge in ("rise", "fall"):
-                    _, chosen = slowest([(side, figures[k][edge]) for side, _, _, figures in candidates])
-                    for pattern, figure in kinds.items():
-                        arc.tables[pattern.format(edge)][i][j] = chosen[figure]
+                    chosen = [(side, figures[k][edge]) for side, _, figures in candidates if edge in figures[k]]
+                    if not chosen:
+                        raise CharacterisationError(f"{related} to {output} {timing_type}: no case moves the output "
+                                                    f"{edge}")
+                    _, figure = slowest(chosen)
+                    for pattern, name in kinds.items():
+                        if name in figure:
+                            table = arc.tables.setdefault(pattern.format(edge),
+                                                          [[0.0] * len(loads) for _ in slews])
+                            table[i][j] = figure[name]
             found.append(arc)
         return found
 

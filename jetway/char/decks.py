@@ -16,9 +16,9 @@ def ramp_ns(slew_ns):
     return slew_ns / (grids.SLEW_HIGH - grids.SLEW_LOW)
 
 
-def window_ns(slew_ns, load_pf):
+def window_ns(slew_ns, load_pf, settle_ns_per_pf=grids.SETTLE_NS_PER_PF):
     """Time from an input edge's start until the output has settled."""
-    return ramp_ns(slew_ns) + grids.SETTLE_NS + grids.SETTLE_NS_PER_PF * load_pf
+    return ramp_ns(slew_ns) + grids.SETTLE_NS + settle_ns_per_pf * load_pf
 
 
 @dataclasses.dataclass(frozen=True)
@@ -28,6 +28,7 @@ class Point:
     slew_ns: float
     load_pf: float
     lead_ns: float = 0
+    settle_ns_per_pf: float = grids.SETTLE_NS_PER_PF
 
     @property
     def start(self):
@@ -39,7 +40,7 @@ class Point:
 
     @property
     def window(self):
-        return window_ns(self.slew_ns, self.load_pf)
+        return window_ns(self.slew_ns, self.load_pf, self.settle_ns_per_pf)
 
     @property
     def end(self):
@@ -144,6 +145,66 @@ def arc(cell, ports, netlist, corner, related, output, side, sense, points):
         for e, (input_edge, output_edge) in enumerate(zip(("rise", "fall"), edges(sense)), 1):
             lines += point_lines(point, input_edge, vdd, related)
             lines += edge_measures(names, e, k, point, vdd, related, input_edge, output, output_edge)
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", names
+
+
+def enable_edges(sense):
+    """The enable pin's edges that drive and that float a three-state output, by the sense of its
+    three_state expression in the pin."""
+    if sense == "negative_unate":
+        return ("rise", "fall")
+    if sense == "positive_unate":
+        return ("fall", "rise")
+    raise ValueError(f"a {sense} enable neither drives nor floats the output on one edge")
+
+
+def disable_measures(names, e, k, point, vdd, related, input_edge, output, level):
+    """Measure and echo the disable of point k, run e: the output's driven level just before the
+    edge, and the time from the pin's 50% crossing until the output has left that level by the
+    library's share of the swing; adds the names."""
+    half = vdd * grids.DELAY_THRESHOLD
+    step = vdd * grids.THREE_STATE_MOVE * (-1 if level else 1)
+    away = "fall" if level else "rise"
+    pin, out = related.lower(), output.lower()
+    td = _number(point.start * NS)
+    driven, moved, delay = f"u{e}_{k}", f"m{e}_{k}", f"d{e}_{k}"
+    lines = [f"meas tran {driven} find v({out}) at={td}",
+             f"let {moved} = {driven} + {step:g}",
+             f"meas tran {delay} trig v({pin}) val={half:g} {input_edge}=1 td={td} "
+             f"targ v({out}) val=$&{moved} {away}=1 td={td}"]
+    for name in (driven, delay):
+        lines.append(f'echo "@@ {name} $&{name}"')
+        names.append(name)
+    return lines
+
+
+def three_state(cell, ports, netlist, corner, related, output, side, level, sense, points):
+    """Deck text and names of an enable pin's two edges with the output's data at one level. Run 1
+    drives the output from the other rail, where a hold resistor to that rail keeps it while it
+    floats; run 2 floats it from the level, and a weak pull resistor to the other rail moves it."""
+    vdd = corner["vdd"]
+    out = output.lower()
+    lines = header(corner, netlist, f"{cell} {related} to {output} three-state at {level} at {corner['name']}")
+    lines.append(instance(cell, ports))
+    lines += supplies()
+    lines.append(driven(related))
+    lines += [held(pin, value, vdd) for pin, value in side.items()]
+    lines.append(f"cload {out} 0 1e-15")
+    lines.append(f"rpull {out} {'0' if level else 'vdd'} {_number(grids.THREE_STATE_HOLD_OHM)}")
+    lines.append(".control")
+    names = []
+    enable, disable = enable_edges(sense)
+    output_edge = "rise" if level else "fall"
+    for k, point in enumerate(points):
+        lines.append(f"alter rpull = {_number(grids.THREE_STATE_HOLD_OHM)}")
+        lines += point_lines(point, enable, vdd, related)
+        lines += edge_measures(names, 1, k, point, vdd, related, enable, output, output_edge)
+        late = dataclasses.replace(point, settle_ns_per_pf=max(point.settle_ns_per_pf,
+                                                               grids.THREE_STATE_SETTLE_NS_PER_PF))
+        lines.append(f"alter rpull = {_number(grids.THREE_STATE_PULL_OHM)}")
+        lines += point_lines(late, disable, vdd, related)
+        lines += disable_measures(names, 2, k, late, vdd, related, disable, output, level)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", names
 

@@ -116,10 +116,11 @@ def cell_lines(cell):
         mean = sum(watts for _, watts in cell.leakage) / len(cell.leakage)
         lines.append(f"    cell_leakage_power : {mean:.6g};")
         for state, watts in cell.leakage:
-            lines += ["    leakage_power () {",
-                      f"      value : {watts:.6g};",
-                      f"      when : \"{logic.when(state)}\";",
-                      "    }"]
+            # a cell without inputs, a tie, has one state and no condition
+            lines += ["    leakage_power () {", f"      value : {watts:.6g};"]
+            if state:
+                lines.append(f"      when : \"{logic.when(state)}\";")
+            lines.append("    }")
     lines += ["    pg_pin (VDD) {", "      voltage_name : VDD;", "      pg_type : primary_power;", "    }",
               "    pg_pin (VSS) {", "      voltage_name : VSS;", "      pg_type : primary_ground;", "    }"]
     if cell.latch:
@@ -132,7 +133,7 @@ def cell_lines(cell):
                   f"      direction : {pin.direction};",
                   "      related_power_pin : VDD;",
                   "      related_ground_pin : VSS;"]
-        if pin.direction in ("input", "inout"):
+        if pin.direction in ("input", "inout") or pin.three_state:
             lines += [f"      capacitance : {(pin.rise_pf + pin.fall_pf) / 2:.6g};",
                       f"      rise_capacitance : {pin.rise_pf:.6g};",
                       f"      fall_capacitance : {pin.fall_pf:.6g};"]
@@ -145,8 +146,11 @@ def cell_lines(cell):
                 lines += _constraint(f"{kind}_falling", cell.latch["enable"], cell.constraints[f"{kind}_rise"],
                                      cell.constraints[f"{kind}_fall"])
         if pin.direction == "output":
-            lines += [f"      function : \"{pin.function}\";",
-                      f"      max_capacitance : {pin.max_capacitance_pf:g};"]
+            lines.append(f"      function : \"{pin.function}\";")
+            if pin.three_state:
+                lines.append(f"      three_state : \"{pin.three_state}\";")
+            if pin.max_capacitance_pf:
+                lines.append(f"      max_capacitance : {pin.max_capacitance_pf:g};")
             for arc in cell.arcs:
                 if arc.output != pin.name:
                     continue
@@ -155,10 +159,14 @@ def cell_lines(cell):
                           f"        related_pin : \"{arc.related}\";",
                           f"        timing_sense : {arc.sense};",
                           f"        timing_type : {arc.timing_type};"]
+                # a disable has delays alone: the output it leaves has no edge
                 for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                    lines += _table(kind, template, arc.slews, arc.loads, arc.tables[kind], 8)
-                lines += ["      }",
-                          "      internal_power () {",
+                    if kind in arc.tables:
+                        lines += _table(kind, template, arc.slews, arc.loads, arc.tables[kind], 8)
+                lines.append("      }")
+                if "rise_power" not in arc.tables:
+                    continue
+                lines += ["      internal_power () {",
                           f"        related_pin : \"{arc.related}\";"]
                 for kind in ("rise_power", "fall_power"):
                     lines += _table(kind, f"energy_{template}", arc.slews, arc.loads, arc.tables[kind], 8)

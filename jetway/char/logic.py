@@ -4,18 +4,38 @@ import itertools
 import re
 
 _NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
-_ALLOWED = re.compile(r"^[A-Za-z0-9_\s~&|^()]*$")
+_TOKEN = re.compile(r"\s*(?:(?P<constant>1'b[01])(?![A-Za-z0-9_'])|(?P<name>[A-Za-z_][A-Za-z0-9_]*)|(?P<operator>[~&|^()]))")
+
+
+def _tokens(expression):
+    """(kind, text) of each token: constant (1'b0, 1'b1), name or operator; anything else raises."""
+    found, position = [], 0
+    while expression[position:].strip():
+        match = _TOKEN.match(expression, position)
+        if not match:
+            raise ValueError(f"{expression!r}: only names, the constants 1'b0 and 1'b1, ~ & | ^ and brackets "
+                             f"are read, not {expression[position:].strip()!r}")
+        found.append((match.lastgroup, match.group(match.lastgroup)))
+        position = match.end()
+    if not found:
+        raise ValueError(f"{expression!r}: an empty expression")
+    return found
 
 
 def variables(expression):
     """The names of a Verilog expression, in order of first use."""
-    if not _ALLOWED.match(expression):
-        raise ValueError(f"{expression!r}: only names, ~ & | ^ and brackets are read")
     found = []
-    for name in _NAME.findall(expression):
-        if name not in found:
-            found.append(name)
+    for kind, text in _tokens(expression):
+        if kind == "name" and text not in found:
+            found.append(text)
     return found
+
+
+def constant(expression):
+    """0 or 1 for an expression without names, such as a tie's 1'b1; None where it has names."""
+    if variables(expression):
+        return None
+    return evaluate(expression, {})
 
 
 def evaluate(expression, values):
@@ -24,14 +44,27 @@ def evaluate(expression, values):
     missing = [name for name in names if name not in values]
     if missing:
         raise KeyError(f"{expression!r}: no value for {', '.join(missing)}")
-    text = _NAME.sub(lambda match: f"({int(values[match.group(0)]) & 1})", expression)
-    return eval(text, {"__builtins__": {}}) & 1
+    parts = []
+    for kind, text in _tokens(expression):
+        if kind == "constant":
+            parts.append(f"({text[-1]})")
+        elif kind == "name":
+            parts.append(f"({int(values[text]) & 1})")
+        else:
+            parts.append(text)
+    try:
+        return eval(" ".join(parts), {"__builtins__": {}}) & 1
+    except SyntaxError:
+        raise ValueError(f"{expression!r} is no well-formed expression") from None
 
 
 def liberty(expression):
-    """The same function in Liberty's syntax."""
-    variables(expression)
-    return " ".join(expression.replace("~", "!").split())
+    """The same function in Liberty's syntax: ! for ~, and 1 and 0 for the constants."""
+    evaluate(expression, {name: 0 for name in variables(expression)})
+    words = []
+    for kind, text in _tokens(expression):
+        words.append(text[-1] if kind == "constant" else "!" if text == "~" else text)
+    return " ".join(words).replace("! ", "!").replace("( ", "(").replace(" )", ")")
 
 
 def states(names):
@@ -61,6 +94,15 @@ def sense(expression, pin):
     if rises == {0}:
         return "negative_unate"
     return "non_unate"
+
+
+def sense_under(expression, pin, state):
+    """positive_unate or negative_unate of the output in the pin with the other names held at state;
+    a state under which the pin does not move the output raises."""
+    low, high = (evaluate(expression, {**state, pin: level}) for level in (0, 1))
+    if low == high:
+        raise ValueError(f"{expression!r} does not move with {pin} under {when(state) or 'no other name'}")
+    return "positive_unate" if high else "negative_unate"
 
 
 def quiet_state(expression, pin, inputs):

@@ -30,17 +30,31 @@ def paths(liberty, circuit):
         return latch_paths(liberty, circuit)
     if circuit.stage:
         return stage_paths(liberty, circuit)
-    if not circuit.function:
+    three_state = circuit.three_state or {}
+    timed = {output: expression for output, expression in circuit.function.items()
+             if logic.variables(expression) or output in three_state}
+    if not timed:
         return []
     cell = kitlib.read(liberty, circuit.name)
     found = []
-    for output, expression in circuit.function.items():
+    for output, expression in timed.items():
+        floats = three_state.get(output)
         load = grids.SPECIFY_LOAD_PF[grids.PIN_CLASS[(circuit.name, output)]] * grids.PF
         slew = grids.SPECIFY_SLEW_NS * grids.NS
+
+        def delay(related, kind, timing_type=None):
+            return cell.table(related, output, kind, timing_type)(slew, load) / grids.NS
+
         for related in logic.variables(expression):
-            rise = cell.table(related, output, "cell_rise")(slew, load) / grids.NS
-            fall = cell.table(related, output, "cell_fall")(slew, load) / grids.NS
-            found.append(f"({related} => {output}) = ({rise:.3f}, {fall:.3f});")
+            found.append(f"({related} => {output}) = ({delay(related, 'cell_rise'):.3f}, "
+                         f"{delay(related, 'cell_fall'):.3f});")
+
+        # an enable's six delays: 0 to 1 and 1 to 0 never follow it, and take its enable's
+        for related in logic.variables(floats) if floats else []:
+            to_1, to_0 = (delay(related, kind, "three_state_enable") for kind in ("cell_rise", "cell_fall"))
+            from_0, from_1 = (delay(related, kind, "three_state_disable") for kind in ("cell_rise", "cell_fall"))
+            found.append(f"({related} => {output}) = ({to_1:.3f}, {to_0:.3f}, {from_0:.3f}, {to_1:.3f}, "
+                         f"{from_1:.3f}, {to_0:.3f});")
     return found
 
 

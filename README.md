@@ -17,17 +17,22 @@ doc/template.md. The project's table of review findings is doc/design_review.rst
 | jw_gasp64_e, jw_gasp64_f | 6/4 GasP stages; master clear sets pred EMPTY or FULL | doc/gasp64.md |
 | jw_gasp91_hl, jw_gasp91_lh | 9/1 GasP stages, pred HI-is-FULL or LO-is-FULL; master clear sets pred EMPTY | doc/gasp91.md |
 | jw_latch_1 | data latch, transparent while fire is HI | doc/latch.md |
+| jw_fireamp_2, jw_fireamp_4 | fire amplifiers, drives 2 and 4 | doc/datapath.md |
+| jw_mux2_1, jw_mux2_2 | 2:1 muxes, drives 1 and 2 | doc/datapath.md |
+| jw_tbuf_2 | three-state bus driver, enable HI | doc/datapath.md |
+| jw_tiehi, jw_tielo | tie cells | doc/datapath.md |
 | jw_tap | well and substrate ties | doc/template.md |
 | jw_fill_1, jw_fill_2, jw_fill_4 | fill of 1, 2 and 4 sites | doc/template.md |
 
-The block jw_demo (doc/block.md) holds inverter chains, the two rings of ten 6/4 stages and a ring of
-ten stages with a 9/1 pair. The ring benches benches/ring_full1.sp and ring_empty1.sp run the 6/4
+The block jw_demo (doc/block.md) holds inverter chains, the two rings of ten 6/4 stages, a ring of
+ten stages with a 9/1 pair, and the datapath of the two FIFOs. The ring benches benches/ring_full1.sp
+and ring_empty1.sp run the 6/4
 rings on the extracted stages, and benches/swcap.py holds the block's routed state wires to their
 load (doc/gasp64.md). benches/ring91_full1.sp runs the ring with the 9/1 pair, and
 benches/ring91_empty1.sp the same ring with one bubble (doc/gasp91.md).
 
-The rest of the plan is not built yet. The fire amplifiers, the muxes, the bus driver, the tie
-cells, the two-FIFO bench, the datasheets and the ff corner each stand
+The rest of the plan is not built yet. The two FIFOs' control and their bench, the datasheets and
+the ff corner each stand
 as a row of signoff/pending with its reason. That file is the one list of what is not built or not
 met. It also holds what signoff cannot do yet, such as extraction with resistance.
 
@@ -130,17 +135,17 @@ GDS is built, never committed.
 
 ## Times
 
-These are the stage times that `.ci/run` printed on a clean clone of commit 084f54e, with an empty
-HOME, held to two cores by `taskset -c 0,1`. The whole run took 1254 s. The limit is 60 minutes.
+These are the stage times that `.ci/run` printed on a clean clone of commit bffcc0c, with an empty
+HOME, held to two cores by `taskset -c 0,1`. The whole run took 1718 s. The limit is 60 minutes.
 
 | stage | time |
 |---|---|
-| setup | 15 s |
-| tests | 794 s |
+| setup | 6 s |
+| tests | 414 s |
 | build | 3 s |
-| liberty | 169 s |
+| liberty | 152 s |
 | block | 6 s |
-| signoff | 265 s |
+| signoff | 1135 s |
 | loops | 2 s |
 
 The tests take longest in tests/test_rc.py, which runs `make rc` with its four ring runs, in

@@ -14,6 +14,7 @@ is one description in its own module.
 |---|---|---|
 | chains | demo/chains.py | four chains of 32 jw_inv_1 between block pins |
 | rings | demo/rings.py | the two rings of the "Six-Four GasP" handout's ringOf10: ten 6/4 stages with one jw_gasp64_f and nine jw_gasp64_e, and ten with one jw_gasp64_e and nine jw_gasp64_f; and ring91_full1, ten stages with one jw_gasp64_f, seven jw_gasp64_e and a jw_gasp91_hl, jw_gasp91_lh pair as stages 3 and 4; each stage's fire drives a jw_latch_1 |
+| twofifo | demo/twofifo.py | the datapath of the two FIFOs A and B: a bank of four latches on fire[2] and on fire[3], each fire through a fire amplifier, the parity tree of mux cells between them, one latch on fire[4] and on fire[5], and both latched parities onto one bus through two jw_tbuf_2; the fires and data come from block pins |
 
 Master clear comes in on the pin mc and is buffered by two jw_inv_1 before it reaches the twenty
 stages of the 6/4 rings. ring91_full1 takes it from the first inverter through a jw_inv_1 of its
@@ -22,7 +23,12 @@ last latch's Q through a jw_inv_1, so the bit changes while the ring runs. In th
 stage it flips once a lap. The Q of each ring's first latch leaves the block through a jw_inv_1, on
 the pins full1_data_out, empty1_data_out and ring91_full1_data_out.
 
-Each fire drives its latch alone. A fire pin may carry 5 fF, its max_capacitance in the Liberty. A
+In each FIFO, jw_tielo holds d[1] LO, and one block pin drives d[2] and d[4], as in the Nine/One
+handout's twoFIFOs. FIFO B has a pair of jw_inv_1 in each bit after the latches of fire[2]. The bus
+select comes from jw_tiehi: FIFO A's driver takes it on EN and FIFO B's takes it through a jw_inv_1,
+so exactly one drives. The control of the two FIFOs is not built yet, so their fires are block pins.
+
+Each fire of a ring drives its latch alone. A fire pin may carry 5 fF, its max_capacitance in the Liberty. A
 latch's fire pin takes 2.6 fF, and the routed wire the rest. A jw_inv_1 beside the latch would take
 3.1 fF more and pass the limit, so no fire leaves the block.
 
@@ -51,25 +57,26 @@ You build the block with `make block`. The flow runs these steps.
 
 | figure | value |
 |---|---|
-| die | 189.6 x 33.6 um |
-| core | 185.76 x 26.88 um, 8 rows of 387 sites |
-| jw_inv_1 | 137 |
+| die | 236.16 x 33.6 um |
+| core | 232.32 x 26.88 um, 8 rows of 484 sites |
+| jw_inv_1 | 156 |
 | jw_gasp64_e, jw_gasp64_f | 17, 11 |
 | jw_gasp91_hl, jw_gasp91_lh | 1, 1 |
-| jw_latch_1 | 30 |
-| jw_tap | 66 |
-| jw_fill_4, jw_fill_2, jw_fill_1 | 307, 69, 50 |
-| instances | 689 |
-| widest gap between taps | 35.52 um |
-| largest fire load, tt | 4.921 fF on empty1_fire2, of 5 fF |
-| largest fire load, ss | 4.921 fF on empty1_fire2, of 5 fF |
+| jw_latch_1 | 50 |
+| jw_fireamp_2, jw_fireamp_4 | 2, 2 |
+| jw_mux2_1, jw_mux2_2 | 4, 2 |
+| jw_tbuf_2 | 2 |
+| jw_tiehi, jw_tielo | 1, 2 |
+| jw_tap | 81 |
+| jw_fill_4, jw_fill_2, jw_fill_1 | 372, 100, 89 |
+| largest fire load, tt | 4.766 fF on full1_fire3, of 5 fF |
+| largest fire load, ss | 4.766 fF on full1_fire3, of 5 fF |
 | routed check | pass: DRC clean, LVS matches |
 
-These figures come from `make block` on the tree of commit a1f8dcb. The clean-clone `.ci/run` of
-commit 084f54e, whose changes since then are documents and a test's comment, printed the same fire
-loads, and its `signoff run` passed the routed check. The largest fire load is the latch's 2.604 fF
-of pin and 2.317 fF of routed wire at tt. tests/test_flow.py sums the same two figures from the
-Liberty and the SPEF and gets the printed load.
+These figures come from `make block` on the tree of the commit that adds the datapath cells, before
+it was made, and its `signoff run` passed the routed check. The largest fire load is a ring latch's
+fire pin and its routed wire. tests/test_flow.py sums the pin from the Liberty and the wire from the
+SPEF and gets the printed load.
 
-The margin of 0.08 fF is thin. Placement knows nothing of the fire limit, so a change that moves a
+The margin of 0.23 fF is thin. Placement knows nothing of the fire limit, so a change that moves a
 latch further from its stage can stop the flow.

@@ -23,10 +23,9 @@ Read the synthesis Liberty beside the kit's Liberty of the same corner, for exam
 
     abc -liberty lib/jw_stage_synth_tt.lib -liberty $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-Alone it cannot serve `abc`. ABC refuses a library with fewer than three kinds of cell, and jw_inv_1
-is the only combinational cell of the library yet. Beside the kit's Liberty, ABC maps an inverter
-chain to the kit's sg13g2_inv_1, never to jw_inv_1. tests/test_synthesis.py holds both findings. For
-timing and for `signoff`, read the full Liberty.
+Alone it serves `abc` too, now that the fire amplifiers, muxes, bus driver and ties join jw_inv_1.
+ABC maps an inverter chain of five to five jw_inv_1, alone and beside the kit's Liberty.
+tests/test_synthesis.py holds both findings. For timing and for `signoff`, read the full Liberty.
 
 ## What the characteriser does
 
@@ -53,13 +52,62 @@ All grids are in jetway/char/grids.py.
 
 | pin class | pins | input slews (ns) | loads (pF) | max_capacitance (pF) |
 |---|---|---|---|---|
-| drive1 | jw_inv_1 Y, jw_latch_1 Q | 0.01, 0.03, 0.08, 0.2, 0.5 | 0.001, 0.004, 0.012, 0.035, 0.1 | 0.1 |
-| fire | fire of jw_gasp64_e and jw_gasp64_f | 0.01, 0.03, 0.08, 0.2, 0.5 | 0.0005, 0.001, 0.002, 0.0035, 0.005 | 0.005 |
+| drive1 | jw_inv_1 Y, jw_latch_1 Q, jw_mux2_1 X | 0.01, 0.03, 0.08, 0.2, 0.5 | 0.001, 0.004, 0.012, 0.035, 0.1 | 0.1 |
+| drive2 | jw_fireamp_2 X, jw_mux2_2 X, jw_tbuf_2 Z | 0.01, 0.03, 0.08, 0.2, 0.5 | 0.002, 0.008, 0.024, 0.07, 0.2 | 0.2 |
+| drive4 | jw_fireamp_4 X | 0.01, 0.03, 0.08, 0.2, 0.5 | 0.004, 0.016, 0.048, 0.14, 0.4 | 0.4 |
+| fire | fire of the 6/4 and 9/1 stages | 0.01, 0.03, 0.08, 0.2, 0.5 | 0.0005, 0.001, 0.002, 0.0035, 0.005 | 0.005 |
 
-The fire pin's max_capacitance is the template's fire load: one fire amplifier or two latches.
+The fire pin's max_capacitance is the template's fire load: one fire amplifier or two latches. The
+drive2 and drive4 loads are drive1's times two and four. Each edge runs until the output has
+settled: 1 ns past the input ramp, and 30 ns per pF of load divided by the class's drive (1, 2 or
+4; fire 1).
 
-The Verilog `specify` delays are the tt tables at a slew of 0.03 ns, with 0.012 pF on drive1 pins
-and 0.005 pF on fire.
+The Verilog `specify` delays are the tt tables at a slew of 0.03 ns, with 0.012 pF on drive1 pins,
+0.024 pF on drive2, 0.048 pF on drive4 and 0.005 pF on fire.
+
+## How the datapath cells are modelled
+
+jw_fireamp_2 and jw_fireamp_4 are buffers, X = A, with one positive-unate arc. jw_mux2_1 and
+jw_mux2_2 have X = (S & A1) | (!S & A0). A0 and A1 are positive unate, and each has two side
+states, the other data input LO and HI. S is non-unate: with A0 LO and A1 HI, X follows S, and with
+A0 HI and A1 LO it falls as S rises. Each table entry takes the slowest side state that moves the
+output that way, for S and for the data inputs alike.
+
+jw_tbuf_2 drives Z = A while EN is HI and floats Z while EN is LO. Its pin Z has function "A" and
+three_state "!EN". Its arcs are:
+
+| arc | timing_type | sense | cell_rise | cell_fall |
+|---|---|---|---|---|
+| A to Z, EN held HI | combinational | positive_unate | Z rises | Z falls |
+| EN rising to Z | three_state_enable | positive_unate | Z from LO to HI, A HI | Z from HI to LO, A LO |
+| EN falling to Z | three_state_disable | negative_unate | Z leaves LO, A LO | Z leaves HI, A HI |
+
+The enable starts from the operating point with EN LO and a hold resistor of 10 Mohm from Z to the
+other rail, so Z starts at the rail that it leaves. Its delay, slew and energy are taken as for any
+arc, and its energy fills the internal_power group of EN.
+
+The disable time is measured so: Z is driven at its level, loaded by the table's capacitance and
+pulled weakly to the other rail by 200 kohm. The time runs from EN's 50% crossing until Z has moved
+10% of the swing from the level it was driven at. jw_tbuf_2 holds that level within 1.3% of its rail
+against the pull at ss. The pull is part of the figure: R times the load and Z's own capacitance,
+times ln(1/0.9), is most of it. At 0.024 pF that is 0.61 ns of the 0.76 ns of Z leaving LO at
+tt. A three_state_disable group has cell_rise and cell_fall tables and no transition tables, as Z
+makes no edge of its own.
+
+Z's capacitance is taken with EN LO, the driver off. A's and EN's are taken with the other input LO.
+The Verilog model is `bufif1 (Z, A, EN)`. Its EN path has six delays, (0 to 1, 1 to 0, 0 to Z, Z to
+1, 1 to Z, Z to 0): the enable's cell_rise and cell_fall, the disable's cell_rise, the enable's
+cell_rise, the disable's cell_fall and the enable's cell_fall. 0 to 1 and 1 to 0 never follow EN.
+
+`signoff run` simulates the enable arcs again, from the other rail. Its arcs check notes
+"entry types that are not simulated: three_state_disable"; tests/test_char_tristate.py compares one
+disable time with a deck of its own. OpenSTA warns on each disable group, for example "Warning 1210:
+lib/jw_stage_tt.lib line 2634, missing rise_transition." and the same for fall_transition, and
+signoff's liberty check fails its tt/opensta and ss/opensta items on them.
+
+jw_tiehi and jw_tielo have the functions "1" and "0" and no arcs. Their one leakage state has no
+condition. Their Verilog models are `assign H = 1'b1;` and `assign L = 1'b0;`. The arcs check notes
+"no Liberty arc to simulate: jw_tiehi, jw_tielo".
 
 ## How the 6/4 stages are modelled
 
