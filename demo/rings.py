@@ -126,6 +126,24 @@ STEP_PS = 5
 FO3_STAGES = 5
 
 
+FO3_MEASURE = ("let half = 0.5 * v(vdd)[0]",
+               "meas tran fo3_fall trig v(j2) val=$&half rise=1 targ v(j3) val=$&half fall=1",
+               "meas tran fo3_rise trig v(j2) val=$&half fall=1 targ v(j3) val=$&half rise=1",
+               "let fo3 = 0.5 * (fo3_fall + fo3_rise)",
+               "let fo3_ps = fo3 * 1e12",
+               "echo \"fo3_ps = $&fo3_ps\"")
+
+
+def _fo3_chain():
+    lines = ["* FO3 chain: stage 3 measured"]
+    for i in range(1, FO3_STAGES + 1):
+        source = "in" if i == 1 else f"j{i - 1}"
+        lines.append(_instance(f"j{i}", "jw_inv_1", {"A": source, "Y": f"j{i}"}))
+        for load in ("a", "b") + (("c",) if i == FO3_STAGES else ()):
+            lines.append(_instance(f"j{i}{load}", "jw_inv_1", {"A": f"j{i}", "Y": f"j{i}{load}"}))
+    return lines
+
+
 def named_stages(ring, other=LAP_STAGE):
     """{form: stage} of the one odd stage and another stage, which are of the two forms."""
     cells = stage_cells(ring)
@@ -168,6 +186,18 @@ def _crossing(result, node, edge, after, before, which):
             f"let {result} = {pick}"]
 
 
+def _gate_lines(form, gates, fire_rise, fire_fall):
+    """Control lines for each gate's delay in ps, their spread, (max - min) / mean, and the fire
+    width; and the names of the gates' figures."""
+    lines = [f"let gate_{form}_{gate}_ps = ({expression}) * 1e12" for gate, expression in gates]
+    names = [f"gate_{form}_{gate}_ps" for gate, _ in gates]
+    lines += [f"let loop_{form} = vector({len(names)})"]
+    lines += [f"let loop_{form}[{i}] = {name}" for i, name in enumerate(names)]
+    lines += [f"let gate_spread_{form}_pct = 100 * (vecmax(loop_{form}) - vecmin(loop_{form})) / mean(loop_{form})",
+              f"let fire_width_{form}_fo3 = ({fire_fall} - {fire_rise}) / fo3"]
+    return lines, names
+
+
 def _stage_gates(ring, form, stage, forward):
     """Control lines for one named 6/4 stage: in its first firing of the second half, the 50% delay
     of each gate around both five-gate loops, its latency from state wire to state wire along its
@@ -203,13 +233,8 @@ def _stage_gates(ring, form, stage, forward):
              ("N", f"{t}_go_fall - {t}_first_input"),
              ("I2", f"{t}_go_bar_rise - {t}_go_fall"),
              ("I3", f"{t}_fire_fall - {t}_go_bar_rise")]
-    for gate, expression in gates:
-        lines.append(f"let gate_{form}_{gate}_ps = ({expression}) * 1e12")
-    names = [f"gate_{form}_{gate}_ps" for gate, _ in gates]
-    lines += [f"let loop_{form} = vector({len(names)})"]
-    lines += [f"let loop_{form}[{i}] = {name}" for i, name in enumerate(names)]
-    lines += [f"let gate_spread_{form}_pct = 100 * (vecmax(loop_{form}) - vecmin(loop_{form})) / mean(loop_{form})",
-              f"let fire_width_{form}_fo3 = ({t}_fire_fall - {t}_fire_rise) / fo3"]
+    body, names = _gate_lines(form, gates, f"{t}_fire_rise", f"{t}_fire_fall")
+    lines += body
 
     # the path from state wire to state wire, gate by gate
     if forward:
@@ -289,24 +314,14 @@ def deck(ring, stop_ns=None, step_ps=STEP_PS):
     lines += [f"Ccsw {state_wire(ring, LOADED_WIRE)} 0 {{csw}}", "",
               "* start each state wire opposite to its clear: a stage that does not clear leaves the count wrong"]
     lines += [f".ic v({wire})={'{vdd}' if level else '0'}" for wire, level in sorted(start_levels(ring).items())]
-    lines += ["", "* FO3 chain: stage 3 measured"]
-    for i in range(1, FO3_STAGES + 1):
-        source = "in" if i == 1 else f"j{i - 1}"
-        lines.append(_instance(f"j{i}", "jw_inv_1", {"A": source, "Y": f"j{i}"}))
-        for load in ("a", "b") + (("c",) if i == FO3_STAGES else ()):
-            lines.append(_instance(f"j{i}{load}", "jw_inv_1", {"A": f"j{i}", "Y": f"j{i}{load}"}))
+    lines += ["", *_fo3_chain()]
 
     stop = stop_ns or STOP_NS[ring]
     wire = state_wire(ring, LAP_STAGE - 1)
     control = [".control",
                "set num_threads=1",
                f"tran 1p {stop}n 0 {step_ps}p",
-               "let half = 0.5 * v(vdd)[0]",
-               "meas tran fo3_fall trig v(j2) val=$&half rise=1 targ v(j3) val=$&half fall=1",
-               "meas tran fo3_rise trig v(j2) val=$&half fall=1 targ v(j3) val=$&half rise=1",
-               "let fo3 = 0.5 * (fo3_fall + fo3_rise)",
-               "let fo3_ps = fo3 * 1e12",
-               "echo \"fo3_ps = $&fo3_ps\"",
+               *FO3_MEASURE,
                "",
                "* pulses of the lap stage in the second half: a stall leaves none",
                *lap_reader(f"{ring}_fire{LAP_STAGE}", stop, latency),
@@ -479,13 +494,8 @@ def _pair_gates(ring, form, stage, forward):
     gates += [(gate, f"{resets[chain[k + 1]]} - {resets[chain[k]]}") for k, gate in enumerate(PATH91[:gate_out - 1])]
     gates += [("AND", f"{at[chain[gate_out]]} - {last_input}")]
     gates += [(gate, f"{at[chain[k + 1]]} - {at[chain[k]]}") for k, gate in enumerate(PATH91) if k >= gate_out]
-    for gate, expression in gates:
-        lines.append(f"let gate_{form}_{gate}_ps = ({expression}) * 1e12")
-    names = [f"gate_{form}_{gate}_ps" for gate, _ in gates]
-    lines += [f"let loop_{form} = vector({len(names)})"]
-    lines += [f"let loop_{form}[{i}] = {name}" for i, name in enumerate(names)]
-    lines += [f"let gate_spread_{form}_pct = 100 * (vecmax(loop_{form}) - vecmin(loop_{form})) / mean(loop_{form})",
-              f"let fire_width_{form}_fo3 = (t_{form}_fire_fall - {at['fire']}) / fo3"]
+    body, names = _gate_lines(form, gates, at["fire"], f"t_{form}_fire_fall")
+    lines += body
 
     # the latency at the stage's own wires, gate by gate
     if forward:
@@ -500,16 +510,6 @@ def _pair_gates(ring, form, stage, forward):
     printed = names + [f"gate_spread_{form}_pct", f"fire_width_{form}_fo3"]
     printed += [f"path_{form}_{gate}_ps" for gate, _ in path] + [latency]
     return lines, printed
-
-
-def _fo3_chain():
-    lines = ["* FO3 chain: stage 3 measured"]
-    for i in range(1, FO3_STAGES + 1):
-        source = "in" if i == 1 else f"j{i - 1}"
-        lines.append(_instance(f"j{i}", "jw_inv_1", {"A": source, "Y": f"j{i}"}))
-        for load in ("a", "b") + (("c",) if i == FO3_STAGES else ()):
-            lines.append(_instance(f"j{i}{load}", "jw_inv_1", {"A": f"j{i}", "Y": f"j{i}{load}"}))
-    return lines
 
 
 def pair_deck(ring, stop_ns=None, step_ps=STEP_PS):
@@ -551,12 +551,7 @@ def pair_deck(ring, stop_ns=None, step_ps=STEP_PS):
     control = [".control",
                "set num_threads=1",
                f"tran 1p {stop}n 0 {step_ps}p",
-               "let half = 0.5 * v(vdd)[0]",
-               "meas tran fo3_fall trig v(j2) val=$&half rise=1 targ v(j3) val=$&half fall=1",
-               "meas tran fo3_rise trig v(j2) val=$&half fall=1 targ v(j3) val=$&half rise=1",
-               "let fo3 = 0.5 * (fo3_fall + fo3_rise)",
-               "let fo3_ps = fo3 * 1e12",
-               "echo \"fo3_ps = $&fo3_ps\"",
+               *FO3_MEASURE,
                ""]
     if held:
         control += ["* 9/1 pulses while the ring's mc is HI",

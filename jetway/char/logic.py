@@ -3,7 +3,6 @@
 import itertools
 import re
 
-_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 _TOKEN = re.compile(r"\s*(?:(?P<constant>1'b[01])(?![A-Za-z0-9_'])|(?P<name>[A-Za-z_][A-Za-z0-9_]*)|(?P<operator>[~&|^()]))")
 
 
