@@ -29,7 +29,8 @@ ten stages with a 9/1 pair, and the datapath of the two FIFOs. The ring benches 
 and ring_empty1.sp run the 6/4
 rings on the extracted stages, and benches/swcap.py holds the block's routed state wires to their
 load (doc/gasp64.md). benches/ring91_full1.sp runs the ring with the 9/1 pair, and
-benches/ring91_empty1.sp the same ring with one bubble (doc/gasp91.md).
+benches/ring91_empty1.sp the same ring with one bubble (doc/gasp91.md). benches/kit_datapath.sp
+runs the datapath cells beside their nearest kit cells (doc/datapath.md).
 
 The rest of the plan is not built yet. The two FIFOs' control and their bench, the datasheets and
 the ff corner each stand
@@ -135,18 +136,18 @@ GDS is built, never committed.
 
 ## Times
 
-These are the stage times that `.ci/run` printed on a clean clone of commit bffcc0c, with an empty
-HOME, held to two cores by `taskset -c 0,1`. The whole run took 1718 s. The limit is 60 minutes.
+These are the stage times that `.ci/run` printed on a clean clone of commit 61bceee, with an empty
+HOME, held to two cores by `taskset -c 2,3`. The whole run took 1664 s. The limit is 60 minutes.
 
 | stage | time |
 |---|---|
-| setup | 6 s |
-| tests | 414 s |
-| build | 3 s |
-| liberty | 152 s |
+| setup | 5 s |
+| tests | 412 s |
+| build | 5 s |
+| liberty | 234 s |
 | block | 6 s |
-| signoff | 1135 s |
-| loops | 2 s |
+| signoff | 1000 s |
+| loops | 1 s |
 
 The tests take longest in tests/test_rc.py, which runs `make rc` with its four ring runs, in
 tests/test_rings.py, which runs ring_full1 at two time steps, in tests/test_master_clear.py, and in

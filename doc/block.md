@@ -73,8 +73,8 @@ You build the block with `make block`. The flow runs these steps.
 | largest fire load, ss | 4.766 fF on full1_fire3, of 5 fF |
 | routed check | pass: DRC clean, LVS matches |
 
-These figures come from `make block` on the tree of the commit that adds the datapath cells, before
-it was made, and its `signoff run` passed the routed check. The largest fire load is a ring latch's
+These figures come from `make block` in the clean-clone `.ci/run` of commit f65ad38, which added
+the datapath cells, and its `signoff run` passed the routed check. The largest fire load is a ring latch's
 fire pin and its routed wire. tests/test_flow.py sums the pin from the Liberty and the wire from the
 SPEF and gets the printed load.
 
