@@ -3,7 +3,7 @@ Design review findings
 
 This table lists each finding of "jetway-stage: design review of the plan", of the second review
 of the plan's state-wire cases, of the review of that change and of the review of the work for plan
-steps 6 to 10. The rows U1 to U6 are faults found by trying the library as a new user would. The
+steps 6 to 10. The rows U1 to U7 are faults found by trying the library as a new user would. The
 rows V1 to V5 come from the review of the repairs to the ring benches. For
 each one you find the part it touches and the test or run that shows it mended. A finding whose
 part is not built yet says so, with the plan step that builds it, and stands in signoff/pending.
@@ -211,6 +211,11 @@ part is not built yet says so, with the plan step that builds it, and stands in 
      - README.md
      - The README lists what is built and what signoff/pending holds, and says that the last line of
        `signoff run` is the verdict.
+   * - U7
+     - a mux data input's Liberty capacitance is its deselected charge, two thirds of its selected one
+     - jetway/char/characterise.py
+     - Each gate input's capacitance is the mean over its side states. tests/test_mux_capacitance.py
+       holds both muxes' A0 and A1, selected and deselected, within 1.35 of the Liberty at tt and ss.
    * - V1
      - a strength-only change on pred restarts Icarus Verilog's path to fire, so with `-gspecify`
        the forward latency is 1.67 times the silicon's

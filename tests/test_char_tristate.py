@@ -239,7 +239,7 @@ def test_plan_of_the_bus_driver(tmp_path):
     three_state = [meta for kind, meta, _, _ in jobs if kind == "three_state"]
     assert [(related, sense, level, side) for _, related, sense, level, side, _ in three_state] == \
         [("EN", "negative_unate", 0, {"A": 0}), ("EN", "negative_unate", 1, {"A": 1})]
-    assert sorted(meta[0] for kind, meta, _, _ in jobs if kind == "capacitance") == ["A", "EN", "Z"]
+    assert sorted(meta[0] for kind, meta, _, _ in jobs if kind == "capacitance") == ["A", "A", "EN", "EN", "Z"]
 
     # Z's capacitance with the driver off
     (z_deck,) = [deck for kind, meta, deck, _ in jobs if kind == "capacitance" and meta[0] == "Z"]
@@ -274,6 +274,58 @@ def test_plan_of_the_mux_takes_both_side_states_of_each_pin(tmp_path):
     select = [(local, side) for _, related, _, local, side, _ in arcs if related == "S"]
     assert select == [("negative_unate", {"A1": 0, "A0": 1}), ("positive_unate", {"A1": 1, "A0": 0})]
     assert {sense for _, related, sense, _, _, _ in arcs if related == "S"} == {"non_unate"}
+
+
+def test_capacitance_states_of_a_mux_data_input_take_both_selects():
+    found = characterise.capacitance_states(build.circuits()["jw_mux2_1"], "A0")
+    print(f"A0 of jw_mux2_1: {found}")
+    assert found == [{"S": 0, "A1": 0}, {"S": 0, "A1": 1}, {"S": 1, "A1": 0}, {"S": 1, "A1": 1}]
+
+
+def test_capacitance_states_of_the_bus_driver_take_each_enable():
+    circuits = build.circuits()
+    for pin, states in (("A", [{"EN": 0}, {"EN": 1}]), ("EN", [{"A": 0}, {"A": 1}])):
+        found = characterise.capacitance_states(circuits[TBUF], pin)
+        print(f"{pin} of {TBUF}: {found}")
+        assert found == states
+
+
+@pytest.mark.parametrize("cell, pin, state", [("jw_gasp64_e", "pred", {"succ": 1, "mc": 0}),
+                                               ("jw_gasp64_e", "mc", {"pred": 0, "succ": 0}),
+                                               ("jw_gasp91_hl", "pred", {"succ": 0, "mc": 0})])
+def test_capacitance_states_of_a_stage_keep_its_drivers_off(cell, pin, state):
+    found = characterise.capacitance_states(build.circuits()[cell], pin)
+    print(f"{pin} of {cell}: {found}")
+    assert found == [state]
+
+
+def charge_results(jobs, charges_pf):
+    """ngspice values of each capacitance job for the given (rise, fall) charges over swing in pF."""
+    vdd = sim.corners()["tt"]["vdd"]
+    return [{"q1": -rise * vdd * decks.PF, "q2": fall * vdd * decks.PF} for rise, fall in charges_pf]
+
+
+@pytest.mark.parametrize("order", ["selected first", "deselected first"])
+def test_read_takes_the_mean_of_a_pins_states(tmp_path, order):
+    jobs = [job for job in planned(tmp_path, "jw_mux2_1") if job[0] == "capacitance"]
+    print(f"{len(jobs)} capacitance decks: {[deck.name for _, _, deck, _ in jobs]}")
+    assert [meta[0] for _, meta, _, _ in jobs] == ["A0"] * 4 + ["A1"] * 4 + ["S"] * 4
+    high, low = (0.0030, 0.0031), (0.0019, 0.0020)
+    states = [high, high, low, low] if order == "selected first" else [low, low, high, high]
+    cell = library(build.circuits(), tmp_path / "runs").read("jw_mux2_1", jobs, charge_results(jobs, states * 3))
+    (pin,) = [pin for pin in cell.pins if pin.name == "A0"]
+    print(f"A0: rise {pin.rise_pf * 1000:.3f} fF, fall {pin.fall_pf * 1000:.3f} fF")
+    assert pin.rise_pf == pytest.approx(0.00245)
+    assert pin.fall_pf == pytest.approx(0.00255)
+
+
+def test_read_refuses_a_state_with_no_charge(tmp_path):
+    jobs = [job for job in planned(tmp_path, "jw_mux2_1") if job[0] == "capacitance"]
+    charges = [(0.003, 0.003)] * len(jobs)
+    charges[2] = (0.003, -0.0001)
+    print("A0's third state draws charge back on its falling edge")
+    with pytest.raises(CharacterisationError, match="charge into A0"):
+        library(build.circuits(), tmp_path / "runs").read("jw_mux2_1", jobs, charge_results(jobs, charges))
 
 
 def test_plan_refuses_a_missing_netlist(tmp_path):

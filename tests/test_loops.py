@@ -3,15 +3,15 @@
 import importlib.util
 import pathlib
 import re
-import shutil
 import subprocess
 import sys
 
 import pytest
 
+from extracted import signoff_extract
 from cells.gasp64 import circuit as gasp64
 from cells.gasp91 import circuit as gasp91
-from jetway import build, circuit, loops
+from jetway import circuit, loops
 from jetway.template import LOOP_COUNTS, T, is_keeper
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -378,21 +378,8 @@ def test_transistor_between_two_pieces_of_one_net_fails():
 
 @pytest.fixture(scope="module")
 def signoff_extracted(tmp_path_factory):
-    """The stages as signoff extract writes them today, with the parasitics that signoff/jetway.toml sets."""
-    signoff = shutil.which("signoff")
-    assert signoff, "signoff is not on PATH"
-    folder = tmp_path_factory.mktemp("extracted")
-
-    # the tests run before the build, so make the stages' layout and schematic first
-    for cell in STAGES:
-        for view in ("gds", "cdl"):
-            print(f"building {build.build(view, cell)}")
-    print(f"extracting {' '.join(STAGES)} with signoff extract into {folder}")
-    run = subprocess.run([signoff, "extract", "signoff/jetway.toml", *STAGES, "--to", str(folder)], cwd=ROOT,
-                         capture_output=True, text=True)
-    print(run.stdout + run.stderr)
-    assert run.returncode == 0, run.stdout + run.stderr
-    return folder
+    """The stages as signoff extract writes them today."""
+    return signoff_extract(STAGES, tmp_path_factory.mktemp("extracted"))
 
 
 @pytest.mark.parametrize("cell", STAGES)

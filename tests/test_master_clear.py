@@ -1,17 +1,14 @@
 """Master clear in the ring benches."""
 
 import concurrent.futures
-import pathlib
 import re
-import shutil
-import subprocess
 
 import pytest
 
+from extracted import signoff_extract
 from demo import rings
-from jetway import build, rcrings
+from jetway import rcrings
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
 CELLS = ("jw_inv_1", "jw_gasp64_e", "jw_gasp64_f", "jw_latch_1")
 
 # the clear transistor of jw_gasp64_e, the nmos from pred to VSS that mc drives
@@ -58,18 +55,8 @@ def test_every_state_wire_starts_opposite_to_its_clear():
 
 @pytest.fixture(scope="module")
 def extracted(tmp_path_factory):
-    """The logic cells as signoff extract writes them, with the capacitance that signoff/jetway.toml sets."""
-    signoff = shutil.which("signoff")
-    assert signoff, "signoff is not on PATH"
-    folder = tmp_path_factory.mktemp("extracted")
-    for cell in CELLS:
-        for view in ("gds", "cdl"):
-            print(f"building {build.build(view, cell)}")
-    run = subprocess.run([signoff, "extract", "signoff/jetway.toml", *CELLS, "--to", str(folder)], cwd=ROOT,
-                         capture_output=True, text=True)
-    print(run.stdout + run.stderr)
-    assert run.returncode == 0, run.stdout + run.stderr
-    return folder
+    """The logic cells as signoff extract writes them."""
+    return signoff_extract(CELLS, tmp_path_factory.mktemp("extracted"))
 
 
 @pytest.mark.slow

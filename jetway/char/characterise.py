@@ -144,6 +144,31 @@ def driving_states(circuit, output):
     return found
 
 
+def capacitance_states(circuit, pin):
+    """The states of the other signals in which a pin's charge is taken, the rest LO. An input of a
+    cell without inouts takes every state of the other inputs of the outputs that it reaches,
+    selected and deselected alike. A cell that drives inouts takes one quiet state, in which its
+    drivers stay off: a moving state would fight the held inout."""
+    signals = list(circuit.inputs) + list(circuit.inouts)
+    three_state = circuit.three_state or {}
+    if circuit.inouts:
+        side = {}
+        for expression in circuit.function.values():
+            if pin in logic.variables(expression):
+                side = logic.quiet_state(expression, pin, circuit.inputs) or logic.side_states(expression, pin)[0]
+        found = [side]
+    else:
+        shared = []
+        for output, expression in circuit.function.items():
+            names = logic.variables(expression)
+            if output in three_state:
+                names += logic.variables(three_state[output])
+            if pin in names:
+                shared += [name for name in names if name != pin and name not in shared]
+        found = logic.states(shared)
+    return [{**state, **{name: 0 for name in signals if name != pin and name not in state}} for state in found]
+
+
 class Library:
     """One corner's characterisation of listed cells."""
 
@@ -207,19 +232,13 @@ class Library:
                         jobs.append(("three_state", (output, related, sense, level, state, points), deck, names))
                         n += 1
 
-        # pin capacitance with the cell's drivers off
+        # pin capacitance in each of its states
         output_loads = {output: grids.loads(cell, output)[1] for output in timed_outputs(circuit)}
         for pin in signals:
-            side = {}
-            for expression in circuit.function.values():
-                if pin in logic.variables(expression):
-                    side = logic.quiet_state(expression, pin, circuit.inputs) or logic.side_states(expression, pin)[0]
-            for name in signals:
-                if name != pin and name not in side:
-                    side[name] = 0
-            point = decks.Point(grids.CAPACITANCE_SLEW_NS, min(output_loads.values()))
-            text, names = decks.capacitance(cell, ports, netlist, self.corner, pin, side, output_loads, point)
-            jobs.append(("capacitance", (pin, point), self._deck(cell, f"capacitance_{pin}", text), names))
+            for n, side in enumerate(capacitance_states(circuit, pin)):
+                point = decks.Point(grids.CAPACITANCE_SLEW_NS, min(output_loads.values()))
+                text, names = decks.capacitance(cell, ports, netlist, self.corner, pin, side, output_loads, point)
+                jobs.append(("capacitance", (pin, point), self._deck(cell, f"capacitance_{pin}_{n}", text), names))
 
         # a three-state output's capacitance while it floats, the fewest names HI
         for output, floats in three_state.items():
@@ -292,6 +311,7 @@ class Library:
             pins[output].max_capacitance_pf = grids.max_capacitance(cell, output)
         arcs = {}
         leakage = []
+        charges = {}
         for (kind, meta, deck, names), values in zip(jobs, results):
             if kind == "arc":
                 output, related, sense, local, side, points = meta
@@ -312,7 +332,7 @@ class Library:
                 fall = values["q2"] / vdd / decks.PF
                 if rise <= 0 or fall <= 0:
                     raise CharacterisationError(f"{deck}: charge into {pin} is {rise:.4g} and {fall:.4g} pF of swing")
-                pins[pin].rise_pf, pins[pin].fall_pf = rise, fall
+                charges.setdefault(pin, []).append((rise, fall))
             elif kind == "leakage":
                 states, watched, inouts = meta
                 for k, state in enumerate(states):
@@ -337,6 +357,11 @@ class Library:
                     if watts <= 0:
                         raise CharacterisationError(f"{deck}: state {k} draws {watts:.4g} W")
                     leakage.append(({watched[0]: d, watched[1]: e, circuit.latch["output"]: q}, watts / grids.NW))
+
+        # take the mean over a pin's states
+        for pin, found in charges.items():
+            pins[pin].rise_pf = sum(rise for rise, _ in found) / len(found)
+            pins[pin].fall_pf = sum(fall for _, fall in found) / len(found)
         found = Cell(cell, self.areas[cell], list(pins.values()), self._tables(arcs), leakage, circuit.what,
                      circuit.latch)
         if circuit.latch:

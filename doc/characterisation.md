@@ -46,6 +46,10 @@ The conventions are those of the library header:
 | leakage | the power of every source, the supply and the held inputs, in each state at rest |
 | energy | the supply's energy over the edge, less its static power before and after the output's 50% crossing, less the load's CV2 where the output rises |
 
+The input capacitance of an inverter, buffer, mux or bus driver is the mean of its charge over every
+state of the cell's other inputs, so a mux data input counts its selected and its deselected states
+alike.
+
 ## Grids
 
 All grids are in jetway/char/grids.py.
@@ -94,7 +98,8 @@ times ln(1/0.9), is most of it. At 0.024 pF that is 0.61 ns of the 0.76 ns of Z 
 tt. A three_state_disable group has cell_rise and cell_fall tables and no transition tables, as Z
 makes no edge of its own.
 
-Z's capacitance is taken with EN LO, the driver off. A's and EN's are taken with the other input LO.
+Z's capacitance is taken with EN LO, the driver off. A's and EN's are the means over both levels of the
+other input.
 The Verilog model is `bufif1 (Z, A, EN)`. Its EN path has six delays, (0 to 1, 1 to 0, 0 to Z, Z to
 1, 1 to Z, Z to 0): the enable's cell_rise and cell_fall, the disable's cell_rise, the enable's
 cell_rise, the disable's cell_fall and the enable's cell_fall. 0 to 1 and 1 to 0 never follow EN.

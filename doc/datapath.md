@@ -114,9 +114,9 @@ stands in signoff/pending.
 |---|---|---|
 | jw_fireamp_2 | A 2.94 fF | 166.8 pW |
 | jw_fireamp_4 | A 3.98 fF | 310.2 pW |
-| jw_mux2_1 | A0 1.92, A1 1.93, S 5.04 fF | 213.9 pW |
-| jw_mux2_2 | A0 1.92, A1 1.93, S 5.04 fF | 271.9 pW |
-| jw_tbuf_2 | A 2.89, EN 4.45, Z 5.02 fF | 198.0 pW |
+| jw_mux2_1 | A0 2.47, A1 2.47, S 5.16 fF | 213.9 pW |
+| jw_mux2_2 | A0 2.47, A1 2.47, S 5.16 fF | 271.9 pW |
+| jw_tbuf_2 | A 2.89, EN 4.34, Z 5.02 fF | 198.0 pW |
 | jw_tiehi | | 17.5 pW |
 | jw_tielo | | 27.2 pW |
 
