@@ -7,6 +7,9 @@ The library's timing and power views are two Liberty files, one a corner:
 | lib/jw_stage_tt.lib | tt | mos_tt | 1.2 V | 25 C |
 | lib/jw_stage_ss.lib | ss | mos_ss, res and cap wcs | 1.08 V | 125 C |
 
+The kit's res and cap wcs set its resistor and MIM capacitor models. The extracted wiring is the
+same at both corners.
+
 The project's characteriser, jetway/char, writes them. You rebuild them with `make lib`. That
 target first runs `signoff extract` on every cell with logic, and then `python -m jetway.char tt ss`.
 Each Verilog model takes its `specify` delays from the typical Liberty just written. The sign-off

@@ -2,9 +2,13 @@
 
 A 9/1 GasP stage has nine gate delays forward, from pred to succ, and one in reverse, from succ to
 pred. Its cycle is ten gate delays, as in a 6/4 stage. You put a 9/1 pair into a FIFO of 6/4 stages
-to gain forward time for a slow datapath, such as the parity tree of the two-FIFO demonstrator. The
-circuits follow the sections THE 9/1 GasP CIRCUIT and KEEPERS of the "Ninth Class Handout – Nine/One
-GasP".
+to gain forward time for a slow datapath, such as the parity tree of the two-FIFO demonstrator.
+When the FIFO waits on its sink, the fires of hl and lh rise together and overlap for most of the
+pulse. So the datapath between the latches of hl's fire and lh's fire needs delay. With none, lh's
+latch takes hl's new word in some firings.
+
+The circuits follow the sections THE 9/1 GasP CIRCUIT and KEEPERS of the "Ninth Class Handout –
+Nine/One GasP".
 
 Nine and one are both odd, so the two state wires of a 9/1 stage use opposite conventions. There
 are two forms.

@@ -57,7 +57,8 @@ beside its nearest kit cell is listed as a miss in signoff/pending, and the row 
 FO3 is the library's unit of time. It is the delay of an inverter that drives three inverters like
 itself, the mean of its rise and fall delays from 50% to 50%. The fo3 bench (benches/fo3.sp) runs a
 chain of jw_inv_1 and a chain of the kit's sg13g2_inv_1 side by side in one deck, each on its
-extracted netlist. Two stages ahead of the measured one shape its input edge.
+extracted netlist. Two stages ahead of the measured one shape its input edge. The measured inverter
+drives the next one of the chain, which drives three, and two inverters whose outputs are open.
 
 | corner | jw_inv_1 FO3 | sg13g2_inv_1 FO3 | ratio |
 |---|---|---|---|
