@@ -214,8 +214,9 @@ part is not built yet says so, with the plan step that builds it, and stands in 
    * - U7
      - a mux data input's Liberty capacitance is its deselected charge, two thirds of its selected one
      - jetway/char/characterise.py
-     - Each gate input's capacitance is the mean over its side states. tests/test_mux_capacitance.py
-       holds both muxes' A0 and A1, selected and deselected, within 1.35 of the Liberty at tt and ss.
+     - An input of a cell without inouts takes the mean over the other inputs' states.
+       tests/test_mux_capacitance.py holds both muxes' A0 and A1, selected and deselected, within 1.35
+       of the Liberty at tt and ss.
    * - V1
      - a strength-only change on pred restarts Icarus Verilog's path to fire, so with `-gspecify`
        the forward latency is 1.67 times the silicon's

@@ -9,6 +9,7 @@ import sys
 import pytest
 
 from extracted import signoff_extract
+
 from cells.gasp64 import circuit as gasp64
 from cells.gasp91 import circuit as gasp91
 from jetway import circuit, loops

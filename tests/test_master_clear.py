@@ -6,6 +6,7 @@ import re
 import pytest
 
 from extracted import signoff_extract
+
 from demo import rings
 from jetway import rcrings
 

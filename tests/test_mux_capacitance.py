@@ -5,6 +5,7 @@ import pathlib
 import pytest
 
 from extracted import signoff_extract
+
 from jetway import build, kitlib
 from jetway.char import decks, grids, sim
 

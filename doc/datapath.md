@@ -110,7 +110,7 @@ The tie cells have the functions 1 and 0 and no arcs. doc/characterisation.md sa
 time is measured. OpenSTA warns that the disable arcs lack transition tables, and that warning
 stands in signoff/pending.
 
-| at tt, from the committed Liberty | pin capacitance | leakage |
+| at tt, from the Liberty of `make lib` on 940d849 | pin capacitance | leakage |
 |---|---|---|
 | jw_fireamp_2 | A 2.94 fF | 166.8 pW |
 | jw_fireamp_4 | A 3.98 fF | 310.2 pW |
