@@ -10,6 +10,13 @@ proc step {text} {
     puts "block: $text"
 }
 
+# refuse missing extraction rules before placing: extract_parasitics can crash on them, and
+# OpenROAD's crash handler then hangs in malloc
+set rcx_path $::env(PDK_ROOT)/$rcx_rules
+if {![file readable $rcx_path]} {
+    error "no extraction rules at $rcx_path"
+}
+
 proc routing_layers {tech} {
     set found {}
     foreach layer [$tech getLayers] {
@@ -178,9 +185,9 @@ write_def $out/$design.def
 # check every load against Liberty with the routed wires; extraction rewrites the wires and drops
 # the router's patches, so it runs after the layout is written and a failure removes it
 proc check_loads {} {
-    global out design corners rcx_rules
+    global out design corners rcx_path
     step "extract the routed wires with the kit's rules"
-    extract_parasitics -ext_model_file $::env(PDK_ROOT)/$rcx_rules
+    extract_parasitics -ext_model_file $rcx_path
     write_spef $out/$design.spef
     read_spef $out/$design.spef
     set fire_nets {}
